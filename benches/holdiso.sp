@@ -1,0 +1,42 @@
+* kraal-hold hold isolation: the input steps full scale while the held value is on the output
+.include ../ip/kraal_hold.spice
+.include nextstage.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddn vddnext 0 {vdd}
+vhalf half 0 {vdd/2}
+* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
+* that the next stage's own switch kicks back onto the outputs.
+vread readlevel 0 {0.95*vdd}
+ibias vdd ibias 20u
+
+* +FS throughout, except -FS from 2103 to 2130 ns, inside the hold that starts at 2100 ns
+vsp srcp 0 pwl(0 {vdd/2+0.3} 2103n {vdd/2+0.3} 2103.1n {vdd/2-0.3})
+vsn srcn 0 pwl(0 {vdd/2-0.3} 2103n {vdd/2-0.3} 2103.1n {vdd/2+0.3})
+rsp srcp inp 50
+rsn srcn inn 50
+
+vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+rclk clksrc clk 50
+
+xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
+xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
+
+.control
+save v(outp) v(outn) v(p2ao) v(readlevel) v(half) v(xdut.p1)
+tran 50p 2130n
+let vdiff = v(outp) - v(outn)
+meas tran tstill when v(p2ao)=v(readlevel) fall=1 td=2060n
+let tstill = tstill - 50e-12
+meas tran vstill find vdiff at=$&tstill
+meas tran tmoved when v(p2ao)=v(readlevel) fall=1 td=2110n
+let tmoved = tmoved - 50e-12
+meas tran vmoved find vdiff at=$&tmoved
+meas tran topen when v(xdut.p1)=v(half) fall=1 td=2090n
+let margin = (2103e-9 - topen)*1e9
+let err = abs(vmoved - vstill)*1000
+echo "step_after_p1_ns = $&margin"
+echo "err_mv = $&err"
+.endc
+.end

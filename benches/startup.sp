@@ -1,0 +1,69 @@
+* kraal-hold start-up: 1 us supply ramp from 0 V with the clock running
+.include ../ip/kraal_hold.spice
+.include nextstage.spice
+
+* every source ramps with the supply, and uic starts every node at 0 V
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+vddn vddnext 0 pwl(0 0 1u {vdd})
+vhalf half 0 {vdd/2}
+* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
+* that the next stage's own switch kicks back onto the outputs.
+vread readlevel 0 {0.95*vdd}
+bref ref 0 v = v(vdd)/2
+ibias vdd ibias pwl(0 0 1u 20u)
+
+* +0.3 V differential
+bsp srcp 0 v = v(vdd)/2 + 0.15*v(vdd)/{vdd}
+bsn srcn 0 v = v(vdd)/2 - 0.15*v(vdd)/{vdd}
+rsp srcp inp 50
+rsn srcn inn 50
+
+vraw clkraw 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+bclk clksrc 0 v = v(clkraw)*v(vdd)/{vdd}
+rclk clksrc clk 50
+
+xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
+xnext vddnext vss outp outn p2o p2ob p2ao p2aob ref nextstage
+
+* held samples from the end of the ramp to 8 us; the start is the first sample from which every
+* later one is within the function row's 6 mV and whose common mode is within 2 mV of the last
+.control
+save v(outp) v(outn) v(p2ao) v(readlevel)
+tran 50p 8010n uic
+let count = 139
+let heldv = vector(count)
+let heldcm = vector(count)
+let times = vector(count)
+let k = 0
+while k < count
+  let td = (1000 + 50*k)*1e-9
+  meas tran tk when v(p2ao)=v(readlevel) fall=1 td=$&td
+  let tk = tk - 50e-12
+  meas tran vp find v(outp) at=$&tk
+  meas tran vn find v(outn) at=$&tk
+  let heldv[k] = vp - vn
+  let heldcm[k] = (vp + vn)/2
+  let times[k] = tk
+  let k = k + 1
+end
+let cmfinal = heldcm[count - 1]
+let first = -1
+let k = count - 1
+while k >= 0
+  let good = abs(heldv[k] - 0.3) <= 6e-3 & abs(heldcm[k] - cmfinal) <= 2e-3
+  if good = 0
+    break
+  end
+  let first = k
+  let k = k - 1
+end
+if first < 0
+  echo "no held sample settled before the end of the run"
+  let tstart = 99
+else
+  let tstart = (times[first] - 1e-6)*1e6
+end
+echo "t_start_us = $&tstart"
+.endc
+.end

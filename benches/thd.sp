@@ -1,0 +1,54 @@
+* kraal-hold THD: 9.0625 MHz full-scale input, 64 coherent held samples
+.include ../ip/kraal_hold.spice
+.include nextstage.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddn vddnext 0 {vdd}
+vhalf half 0 {vdd/2}
+* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
+* that the next stage's own switch kicks back onto the outputs.
+vread readlevel 0 {0.95*vdd}
+ibias vdd ibias 20u
+
+* 29 cycles in 64 samples, 1.2 Vpp differential
+vsp srcp 0 sin({vdd/2} 0.3 9.0625meg 0 0 17)
+vsn srcn 0 sin({vdd/2} -0.3 9.0625meg 0 0 17)
+rsp srcp inp 50
+rsn srcn inn 50
+
+vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+rclk clksrc clk 50
+
+xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
+xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
+
+* 40 lead-in periods, then samples 41 to 104 at the falling edges of p2a
+.control
+save v(outp) v(outn) v(p2ao) v(readlevel)
+tran 50p 5225n
+let vdiff = v(outp) - v(outn)
+let held = vector(64)
+let k = 0
+while k < 64
+  let nfall = 41 + k
+  meas tran tk when v(p2ao)=v(readlevel) fall=$&nfall
+  let tk = tk - 50e-12
+  meas tran vk find vdiff at=$&tk
+  let held[k] = vk
+  if k = 0
+    meas tran cpf find v(outp) at=$&tk
+    meas tran cnf find v(outn) at=$&tk
+  end
+  let k = k + 1
+end
+meas tran cpl find v(outp) at=$&tk
+meas tran cnl find v(outn) at=$&tk
+let drift = abs((cpl + cnl)/2 - (cpf + cnf)/2)*1000
+echo "cm_drift_mv = $&drift"
+set heldplot = $curplot
+setplot new
+let samples = {$heldplot}.held
+wrdata held.txt samples
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed twice before design work started, each time by reviewers who had only the
+specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
+shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
+switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
+reading of the plan and are entered here because they held. Each row names the test or run that
+covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
+corner only; the whole set of corners is covered by ``signoff run`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - At ss_cold and 1.62 V a standard TG near mid-rail has 0.81 V of drive against thresholds
+       of 0.9 V (n) and 1.0 V (p), so both devices are off over part of the signal range.
+     - blocks thd, function, settling, phase_margin
+     - Input and flip switches are lvt devices with bodies on the driven terminal while on.
+       Sized from a conductance sweep at ss_cold.
+     - ``make review`` (tg_sweep at ss_cold: input dR 16.6 ohm, flip at most 131 ohm), thd and
+       stab rows
+   * - R2
+     - AC and .noise benches that pin node voltages leave both loops open at DC and put the
+       outputs on a rail.
+     - blocks phase_margin, cm_phase_margin, noise
+     - The benches hold the voltage across each capacitor without a DC path (each Cs, each CMFB
+       sense capacitor) with a noiseless 1 Gohm and a DC source, and print no figure unless the
+       operating-point outputs are within 10 mV of the transient's.
+     - the opcheck inside stab (kraalhold.stab) and noise, which fail the run when missed
+   * - R3
+     - A 150 V/us slew target costs 2.7 mW of OTA current and buys no settling time.
+     - would break power
+     - Slew at least 85 V/us at ss_hot, OTA at 2.0 mW.
+     - settle and power rows
+   * - R4
+     - With the bias current fixed, Vdsat grows from -40 C to 125 C, so headroom binds at
+       ss_hot, and A0 drops at the swing ends.
+     - can block thd at ss_hot
+     - Stacks budgeted at ss_hot, A0 printed at vcmo and vcmo +- 0.3 V at both slow corners.
+     - ``make review`` (ota_gain at ss_hot: 65.7 dB mid, 61.9 dB at the ends)
+   * - R5
+     - The current sources run at gm/Id near 8 to 15, so the noise factor is 2.3 to 3 or more,
+       and sampled noise is 2kT/(beta Cs).
+     - eats the noise margin
+     - Cs 2.5 pF. The OTA noise factor came out at about 4.7, so the row is open.
+     - noise row (pending)
+   * - R6
+     - A switched-capacitor CMFB needs 30 to 40 periods from an arbitrary start.
+     - can block thd, corrupts func and settle
+     - 40 lead-in periods before every record, cm_drift_mv printed over the record.
+     - func, thd, settle and offset print cm_drift_mv
+   * - R7
+     - Offset budget at the OTA input leaves no room at the S/H input after 1/beta.
+     - minor
+     - 2.2 mV at the OTA input.
+     - offset row
+   * - V1
+     - Well-tie switches with their bodies on the rails share the mid-rail dead band at
+       ss_cold, so the wells lag the input and dR grows to 34 to 39 ohm.
+     - threatens thd
+     - The tie devices sit in the wells they tie (n in the p-well, p in the n-well), so they
+       have no body effect while on. The pull-downs to the rails stay standard.
+     - tg_sweep at ss_cold, thd row
+   * - V2
+     - The output short, the CMFB switches and the bench's load switch sit near vcmo, which is
+       in the dead band of standard TGs at ss_cold.
+     - threatens settling and the CM loop
+     - The output short and the bench load switch are lvt TGs with switched wells. The CMFB
+       switches stay standard but were widened (10/20 and 4/8 um), since they only refresh
+       small charges. Their refresh is judged by cm_drift_mv at ss_cold.
+     - func and settle at ss_cold, cm_drift_mv
+   * - V3
+     - Bringing out p2 and p2a alone leaves the next stage without complements and loads our
+       own phases with the pins.
+     - medium
+     - Four pins (p2o, p2ob, p2ao, p2aob) with their own buffers. p2a rises after p2. Held
+       values are read at the falling edge of p2ao.
+     - every transient bench drives the next stage from the pins
+   * - V4
+     - The hold load may be nearer 1.8 pF than 2.5 pF, which lowers phase margin and raises
+       hold noise.
+     - medium
+     - Measured instead of assumed. The stab row carries the margin at every corner.
+     - stab (schematic, tt: 76.7 deg)
+   * - V5
+     - The offset row names no corner, so 30 samples at tt alone may not be the worst.
+     - low
+     - None. signoff runs a row with samples and no corners at the typical corner, which is the
+       specification's statistic.
+     - offset row
+   * - V6
+     - dR of 20 ohm alone gives -62.9 dBc against a -62 dBc total budget.
+     - low
+     - Input switch dR budget tightened to at most 12 ohm for the next pass. The first cut has
+       16.6 ohm.
+     - thd row
+   * - V7
+     - The input pair may not fit the 0.28 pF summing-node budget at gm/Id of 15.
+     - low
+     - Pair at 260 uA a side, 96/0.25 um, 0.12 pF of gate load at ss_hot.
+     - stab row (beta enters the loop gain)
+   * - S1
+     - Input switch wells tied to the input forward-bias their junctions to the held plate when
+       the input swings full scale during the hold (0.6 V at ff_hot).
+     - high
+     - Wells switched: on the driven terminal only while the switch is on, on the rails while
+       it is off.
+     - holdiso row at ff_hot (input steps +FS to -FS during the hold)
+   * - S2
+     - The top level brings out no phase, so the next stage cannot know when to sample, and a
+       separate generator may capture the collapsing output.
+     - high
+     - clk high samples and clk low holds. The next stage closes on p2ao and samples on its
+       falling edge, which comes before p2 falls.
+     - every transient bench reads at the p2ao edge

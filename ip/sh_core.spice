@@ -1,0 +1,58 @@
+* sh_core: the drawn core of the flip-around sample-and-hold
+.include ota_fc.spice
+.include cmfb_sc.spice
+.include tgate.spice
+.include tgate_lvt.spice
+
+.subckt sh_core vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b
+* input switches, open on p1 after the bottom plates
+XSIP inp ap p1 p1b vdd vss tg_in
+XSIN inn an p1 p1b vdd vss tg_in
+
+* Sampling capacitors, 12 units of 10 x 10 um (206 fF) a side for 2.47 pF. The top
+* plate (c0) is on the summing node, so the bottom plate's substrate parasitic
+* loads the driven plate instead of lowering beta.
+XCSP1 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP2 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP3 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP4 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP5 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP6 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP7 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP8 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP9 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP10 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP11 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP12 xp ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+XCSN1 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN2 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN3 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN4 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN5 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN6 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN7 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN8 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN9 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN10 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN11 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSN12 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Bottom-plate switches near vcmx (0.4 V), where a standard gate is driven hard.
+* 4/4 um keeps the summing node within about 15 mV of vcmx while the input tracks.
+XSBP xp vcmx p1a p1ab vdd vss tgate wn=4 wp=4
+XSBN xn vcmx p1a p1ab vdd vss tgate wn=4 wp=4
+
+* amplifier, xp on the inverting input because outp flips onto ap
+XOTA vdd vss xn xp outp outn vcmfb vbp vbpc vbnc vbn ota_fc
+XCMFB vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b cmfb_sc
+
+* estimated wire loads, removed once the core is extracted
+CWAP ap vss 30f
+CWAN an vss 30f
+CWXP xp vss 10f
+CWXN xn vss 10f
+CWOP outp vss 20f
+CWON outn vss 20f
+CWCM vcmfb vss 5f
+.ends sh_core

@@ -1,0 +1,1 @@
+"""Python code of the kraal-hold sample-and-hold."""

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from kraalhold.stab import StabError, break_control_net, check_operating_point, loop_margin, operating_point, read_ratio
+
+CORE = """* The cells
+.subckt ota_fc vdd vss inp inn outp outn vcmfb vbp
+m1 outp inp vss vss nmos
+.ends ota_fc
+.subckt sh_core vdd vss xp xn outp outn
+xamp vdd vss xn xp outp outn
++ vcmfb vbp ota_fc
+xcmfb vdd vss outp outn vcmfb vcmo vbn cmfb_sc
+cw vcmfb vss 5f
+.ends sh_core
+"""
+
+
+def test_break_splits_control_net():
+    text = break_control_net(CORE)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt sh_core_break vdd vss xp xn outp outn vcmfb_c vcmfb_a"
+    assert "xamp vdd vss xn xp outp outn vcmfb_a vbp ota_fc" in lines
+    assert "xcmfb vdd vss outp outn vcmfb_c vcmo vbn cmfb_sc" in lines
+    assert "cw vcmfb_c vss 5f" in lines
+    assert lines[-1] == ".ends sh_core_break"
+    assert "vcmfb " not in text
+
+
+def test_break_refuses_missing_or_doubled_amplifier():
+    with pytest.raises(StabError, match="no subcircuit"):
+        break_control_net(CORE.replace("sh_core", "sh_other"))
+    with pytest.raises(StabError, match="exactly one"):
+        break_control_net(CORE.replace("cmfb_sc", "ota_fc"))
+    with pytest.raises(StabError, match="not on net"):
+        break_control_net(CORE.replace("+ vcmfb vbp", "+ vctl vbp"))
+
+
+def write_ratio(path, frequency, ratio):
+    np.savetxt(path, np.column_stack([frequency, ratio.real, ratio.imag]))
+
+
+def test_loop_margin_from_files(tmp_path):
+    frequency = np.logspace(3, 10, 281)
+    s = 2j * np.pi * frequency
+    gain = 1000 / ((1 + s / (2 * np.pi * 100e3)) * (1 + s / (2 * np.pi * 300e6)))
+    driver = np.full(frequency.size, 100.0)
+    load = 1 / (s * 2.5e-12)
+    write_ratio(tmp_path / "tv.txt", frequency, gain + driver / load)
+    write_ratio(tmp_path / "ti.txt", frequency, (gain + 1) * load / driver)
+    margin, unity, low = loop_margin(tmp_path, "tv.txt", "ti.txt")
+    loaded = gain * load / (load + driver)
+    k = np.argmin(np.abs(np.abs(loaded) - 1))
+    assert margin == pytest.approx(180 + np.degrees(np.angle(loaded[k])), abs=0.5)
+    assert low == pytest.approx(abs(loaded[0]), rel=1e-6)
+
+
+def test_operating_point_check():
+    assert check_operating_point([0.9, 0.91, 0.905, 0.912], "hold") == pytest.approx(5e-3)
+    for values in ([0.9, 0.91, 0.92, 0.91], [0.92, 0.91, 0.9, 0.91], [0.9, 0.93, 0.9, 0.91], [0.9, 0.91, 0.9, 0.93]):
+        with pytest.raises(StabError, match="misses"):
+            check_operating_point(values, "hold")
+
+
+def test_operating_point_line():
+    log = "noise\nopcheck hold 0.9 0.91 0.905 0.912\nopcheck sample 0.8 0.8 0.8 0.8\n"
+    assert operating_point(log, "hold") == [0.9, 0.91, 0.905, 0.912]
+    with pytest.raises(StabError, match="0 opcheck lines"):
+        operating_point("nothing here", "hold")
+    with pytest.raises(StabError, match="garbled"):
+        operating_point("opcheck hold 0.9 x 0.9 0.9", "hold")
+    with pytest.raises(StabError, match="4 finite"):
+        operating_point("opcheck hold 0.9 0.9 0.9", "hold")
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(StabError, match="wrote no"):
+        read_ratio(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e3 0.5 0.1\n2e3 oops 0.1\n")
+    with pytest.raises(StabError, match="garbled"):
+        read_ratio(garbled)
+    nan = tmp_path / "nan.txt"
+    nan.write_text("1e3 0.5 0.1\n2e3 nan 0.1\n")
+    with pytest.raises(StabError, match="NaN"):
+        read_ratio(nan)

@@ -1,0 +1,154 @@
+# kraal-hold architecture
+
+kraal-hold is the fully differential flip-around sample-and-hold in front of a 10-bit, 20 MS/s
+pipeline ADC. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C in SKY130 1.8 V devices
+and takes a 1.2 Vpp differential input with its common mode at vdd/2. The limits are the
+specification's. The numbers below are our budgets, which keep margin under those limits.
+
+## Operation
+
+Each half has one sampling capacitor Cs. While clk is high the circuit samples (phase p1). The
+signal plate of Cs (ap, an) follows the input through the input switch, the summing-node plate
+(xp, xn) is held at vcmx through the bottom-plate switch, and the OTA outputs are shorted together
+so that the common-mode feedback parks them at vcmo. The bottom-plate switches open first, on the
+falling edge of the advanced phase p1a, and that edge is the sampling instant. The input switches
+open later, when p1 falls, and the charge they inject finds no path onto the isolated summing node.
+
+While clk is low the circuit holds (phase p2). The signal plate flips onto the output of its own
+half, the summing node becomes the OTA's virtual ground, and the held charge gives
+Vout,diff = Vin,diff / (1 + 1/(A0 beta)) with beta = Cs / (Cs + Cp). The same capacitor samples and
+feeds back, so capacitor mismatch between the halves does not set the gain.
+
+The next stage samples our output at the end of p2. We bring out p2 and an advanced copy p2a that
+falls before p2. The next stage closes its sampling switch on p2a and opens it on the falling edge
+of p2a, so it has captured the output before p1 shorts outp to outn. Its reset and any other action
+must wait for p2 to fall.
+
+```
+             clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b  p2a,p2ab
+           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn ──► OTA, CMFB
+             vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
+
+   ┌───────────────────────────── sh_core (drawn) ──────────────────────────────┐
+   │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
+   │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
+   │                                └─► folded-cascode OTA ─► outp, outn         │
+   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbn            │
+   └─────────┬───────────────────────────────────────────────────────┬──────────┘
+   sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TG p1]─ outn
+   pins:     p2, p2a ─► next stage     TGw: lvt TG with switched wells
+   bench:    source 50 ohm per side ─► inp, inn     outp, outn ─► next stage (1 pF per side)
+```
+
+## Blocks and ports
+
+Every block is one hand-written SPICE file in ip/. sh_core is the drawn leaf and includes the files
+of its parts. The top file only wires the leaf blocks.
+
+| Block | Ports | Contents |
+|---|---|---|
+| kraal_hold | vdd vss inp inn outp outn clk ibias p2 p2a | top level, instances only |
+| sh_core | vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, input and bottom-plate switches |
+| sh_flip | vdd vss ap an outp outn p1 p1b p2 p2b | flip switches and the output short |
+| sh_clkgen | vdd vss clk p1 p1b p1a p1ab p2 p2b p2a p2ab | non-overlapping generator with advanced phases |
+| sh_bias | vdd vss ibias vbp vbpc vbnc vbn | mirrors and wide-swing cascode bias from the bench current |
+| sh_vcm | vdd vss vcmo vcmx | poly divider with MIM decoupling |
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| inp, inn | in | differential input, common mode vdd/2, 0.6 Vpp per side |
+| outp, outn | out | held output during p2, shorted during p1 |
+| clk | in | 20 MHz, high samples, low holds |
+| ibias | in | 20 uA sourced into the pin |
+| p2 | out | hold phase, high while the output is valid or settling |
+| p2a | out | advanced hold phase, its falling edge is the next stage's sampling instant |
+
+## Clock phases
+
+The bench clock is 20 MHz, 50 % duty, 0 to vdd with 100 ps edges, through 50 ohm.
+
+| Interval | Budget |
+|---|---|
+| p1a falls before p1 (t_adv) | at least 0.3 ns at ff_cold, at most 1.0 ns at ss_hot |
+| p2a falls before p2 | the same |
+| gap between p1 and p2, either way (t_no) | at least 0.3 ns at ff_cold, at most 1.0 ns at ss_hot |
+| skew of a phase against its complement | at most 50 ps |
+| edges at the switch gates | at most 200 ps at ss_hot |
+| hold window (p2 high) | at least 22.5 ns at ss_hot |
+
+p1a is never high while p2 is high, and p2a never while p1 is high.
+
+## Switches
+
+The input and flip switches carry the signal. At ss_cold and 1.62 V a gate near mid-rail has about
+0.81 V of drive, and body effect lifts the thresholds of standard devices to 0.9 V (n) and 1.0 V
+(p), so a standard TG leaves a dead band in the middle of the signal range. These two switches are
+therefore lvt devices whose bodies follow the driven terminal (the input for the input switch, the
+OTA output for the flip switch), which keeps both thresholds near 0.7 V. The NMOS sits in its own
+p-well over deep n-well and the PMOS in its own n-well.
+
+A body tied to the driven terminal for good would forward-bias its junctions in the off state.
+During p2 the input can swing to the other full-scale value while the plate holds the old one, for
+example ap at 1.29 V and inp at 0.69 V at ff_hot, which puts 0.6 V across both junctions at 125 C.
+The wells are therefore switched: each body joins the driven terminal only while its switch is on,
+and goes to vss (p-well) or vdd (n-well) while it is off. The body switches are small standard
+devices whose own junctions stay reverse biased.
+
+The bottom-plate switches sit near vcmx, around 0.4 V, where a standard TG is driven hard. The
+output short and the CMFB switches move only small charges and are standard TGs too.
+
+## Budgets
+
+| Item | Budget | Why |
+|---|---|---|
+| Cs | 2.5 pF per side, cap_mim_m3_1 units | sampled noise 2kT/(beta Cs) of 75 uV rms differential at ff_hot |
+| MIM orientation | top plate (c0) on the summing node | the metal3 bottom plate's substrate parasitic then loads a driven node |
+| Cp at the summing node | at most 0.28 pF | beta at least 0.9 |
+| load in hold, C_Leff | 2.5 to 3.0 pF per side | next stage, output parasitics, Cs Cp/(Cs+Cp), CMFB capacitors |
+| OTA DC gain A0 | at least 60 dB at vcmo and vcmo ± 0.3 V, at ss_hot and ss_cold | gain error 1/(A0 beta) at most 0.11 % |
+| OTA input gm | at least 2 mS at ss_hot | loop time constant C_Leff/(beta gm) at most 1.6 ns |
+| non-dominant pole | at least 3 times the loop bandwidth | phase margin at least 65 degrees |
+| slew rate | at least 85 V/us at ss_hot | class-A folded cascode |
+| settling | 0.05 % within 16 ns of p2 rising at ss_hot | limit 0.1 % in the 22.5 ns window |
+| hold noise 2 n gamma kT/(beta C_Leff) | at most 100 uV rms at 125 C | noise factor n about 2.5 |
+| total noise | at most 125 uV rms at ff_hot | limit 150 uV rms |
+| input TG resistance change over the range | at most 20 ohm at ss_cold | HD3 = omega Cs dR / 4 |
+| flip TG resistance | at most 150 ohm at ss_cold | its pole stays above 5 times the loop bandwidth |
+| THD, all terms | at most -62 dBc at the worst corner | limit -56 dBc |
+| offset sigma | at most 2.2 mV at the OTA input | limit 4 mV at the S/H input |
+| power at tt | at most 3.3 mW: OTA 2.0, bias 0.2, vcm 0.1, clock 0.6, rest 0.4 | limit 4 mW |
+| headroom at ss_hot, 1.62 V | each output cascode stack within 0.45 V of its rail | Vdsat grows with temperature |
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/. It feeds the circuit from {vdd}, drives the inputs
+through 50 ohm per side and the clock through 50 ohm with 100 ps edges, and loads each output with
+the next stage: a TG and 1 pF of cap_mim_m3_1 per side, closed on p2a and reset to vdd/2 while p2
+is low, driven from the p2 and p2a pins. Transient benches run at least 40 clock periods before
+any record and print the output common-mode drift over the record (cm_drift_mv). The held value is
+read at the falling edge of p2a.
+
+| Bench | Figure | What it does |
+|---|---|---|
+| func | err_max_mv | full-scale staircase of DC levels, held value against input |
+| thd | thd_dbc | 9.0625 MHz, 1.2 Vpp, 64 held samples, post script FFT |
+| settle | err_pct | steps to +FS and -FS, error at the end of p2 against a stretched hold |
+| stab | pm_deg, cm_pm_deg | loop gain of the hold configuration and of the CM loop, after a transient |
+| offset | vos_mv | zero input, held output over gain, 30 mismatch samples at tt |
+| power | p_mw | supply current over whole periods, bias reference included |
+| noise | vn_uv | .noise in hold plus sampled kT/C from .noise of the sampling configuration |
+| startup | t_start_us | 1 us supply ramp from 0 V, clock running |
+
+An AC or .noise run of a switched-capacitor circuit has no DC path through its capacitors. The stab
+and noise benches therefore run a short transient first, read the voltage across each capacitor
+that has no DC path, and hold it there for the operating point with a noiseless 1 Gohm resistor in
+series with a DC source. The deck prints no figure unless its operating-point outputs are within
+10 mV of the transient's.
+
+A hold-phase case with the input stepping full scale during p2 (at ff_hot) checks that the held
+value ignores the input while the switch is off.
+
+## Corners
+
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and
+ff_hot (1.98 V, 125 C). Slow corners take high resistance and capacitance, fast ones low.

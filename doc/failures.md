@@ -1,0 +1,75 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its symptom, cause and fix, and the
+run that showed it. Runs named "scratch" were single-corner ngspice decks outside the project.
+
+## Clock generator advance too long at ss_hot
+
+Symptom: with four long-channel delay stages, t_adv was 1.50 ns at ss_hot (budget 1.0 ns), p1
+against p1b skew was 68 ps and p2a edges were 230 to 300 ps. Cause: the fall delay chain was two
+stages longer than the advance needs. Fix: two stages of L = 0.4 um (p1) and 0.45 um (p2), with the
+NOR, NAND and matching pass gates resized. Run: scratch clock bench at ss_hot and ff_cold, loaded
+with the real switch instances.
+
+## p2a advance too close to its minimum at ff_cold
+
+Symptom: 0.316 ns of advance for p2a at ff_cold against 0.3 ns. Cause: the p2 driver is lighter
+than the p1 driver, so its phase falls sooner after the shared chain. Fix: the p2 chain uses
+L = 0.45 um, giving 0.356 ns. Run: scratch clock bench at ff_cold.
+
+## Input switch dR above budget after scaling
+
+Symptom: 48/360 um gave dR = 18.9 ohm in the sweep, where a unit-width sweep had predicted
+17.3 ohm. Cause: the fingered devices' junction and access resistance do not scale exactly from one
+unit. Fix: 52/440 um, 16.6 ohm. Run: tg_sweep at ss_cold.
+
+## Phase skew after the input switch grew
+
+Symptom: the p1a against p1ab skew reached 50.0 ps at ss_cold and then 52.5 ps at ss_hot. Cause: the
+larger input switch gates loaded p1b more than p1. Fix: the NAND and pass gate were retuned, now
+36 ps or less. Run: scratch clock bench at the slow corners.
+
+## Well-tie switches in the dead band
+
+Symptom: a second review of the plan showed that tie switches with rail bodies stop near 0.72 V
+(n) and 1.0 V (p) at ss_cold, so the wells lag the input. Cause: body effect on the tie devices.
+Fix: each tie device sits in the well it ties. Run: hand analysis in that review, then tg_sweep at
+ss_cold.
+
+## Input pair tail in triode at ss_cold
+
+Symptom: with vcmx at 4/18 of vdd the tail current source had 0.02 V beyond Vdsat at ss_cold.
+Cause: the PMOS pair's Vsg is largest cold, which lifts the tail node toward vdd. Fix: vcmx moved
+to vdd/6 (0.3 V at 1.8 V). Run: ota_gain at ss_cold.
+
+## CMFB switches off near mid-rail
+
+Symptom: 1/2 um CMFB switches measured 250 to 790 kohm at 0.8 to 0.9 V at ss_cold, the refresh
+failed and the output common mode sat 82 mV high. Cause: a standard TG near mid-rail at 1.62 V has
+both devices near threshold. Fix: 10/20 um on the output and vcmo side, 4/8 um on the vcmfb and
+vbn side. Run: scratch transient at ss_cold.
+
+## Slew below budget with a large sense capacitor
+
+Symptom: with Cc = 1 pF the hold load was about 3.5 pF and the slew at ss_hot was 70 V/us. Cause:
+the CMFB sense capacitors load the outputs in hold. Fix: Cc = 0.5 pF and Cr = 0.15 pF, 86 V/us.
+Run: scratch hold-loop transient at ss_hot.
+
+## Cascode gate ripple
+
+Symptom: vbnc rippled 150 mV peak to peak each period at ss_cold while the OTA slewed. Cause: the
+NMOS cascode gates are a large capacitive load on a weak diode. Fix: MIM decoupling on every bias
+output, now 40 to 55 mV, common mode. Run: scratch transient at ss_cold.
+
+## Noise analysis aborted after a good operating point
+
+Symptom: the noise bench's `op` converged within 0.7 mV of the transient, but `noise` aborted
+with "Too many iterations without convergence". Cause: the input source named in `noise` had no
+AC value. Fix: the source carries `ac 1`, and `delete all` before the analysis, since a `save`
+list leaves the noise analysis nothing to save. Run: noise at tt.
+
+## Held value above the final value at the end of the hold
+
+Symptom: the held value at the end of a normal hold is 0.8 % above the value the output reaches in
+a hold stretched to 175 ns (settle at tt: err_pct = 0.82), and func at tt shows a gain of 1.007.
+Cause and fix: see the open items in the datasheet. Run: settle and func at tt, schematic.
