@@ -37,6 +37,12 @@ meas tran topen when v(xdut.p1)=v(half) fall=1 td=2090n
 let margin = (2103e-9 - topen)*1e9
 let err = abs(vmoved - vstill)*1000
 echo "step_after_p1_ns = $&margin"
+meas tran cps find v(outp) at=$&tstill
+meas tran cns find v(outn) at=$&tstill
+meas tran cpm find v(outp) at=$&tmoved
+meas tran cnm find v(outn) at=$&tmoved
+let drift = abs((cpm + cnm)/2 - (cps + cns)/2)*1000
 echo "err_mv = $&err"
+echo "cm_drift_mv = $&drift"
 .endc
 .end

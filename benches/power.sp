@@ -22,11 +22,16 @@ xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 * 40 periods of lead-in, then 10 whole periods
 .control
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) v(outp) v(outn)
 tran 50p 2500n
 let supply = -v(vdd)*i(vdd)
 meas tran pavg avg supply from=2000n to=2500n
 let pmw = pavg*1000
+let cm = (v(outp) + v(outn))/2
+meas tran cmfirst avg cm from=2000n to=2050n
+meas tran cmlast avg cm from=2450n to=2500n
+let drift = abs(cmlast - cmfirst)*1000
 echo "p_mw = $&pmw"
+echo "cm_drift_mv = $&drift"
 .endc
 .end

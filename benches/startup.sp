@@ -64,6 +64,8 @@ if first < 0
 else
   let tstart = (times[first] - 1e-6)*1e6
 end
+let drift = abs(heldcm[count - 1] - heldcm[count - 41])*1000
 echo "t_start_us = $&tstart"
+echo "cm_drift_mv = $&drift"
 .endc
 .end

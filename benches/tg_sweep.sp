@@ -2,6 +2,7 @@
 .include ../ip/tgate_lvt.spice
 .include ../ip/tgate.spice
 .include ../ip/sh_flip.spice
+.include ../ip/sh_core.spice
 
 .param vcmx=0.36
 
@@ -24,7 +25,7 @@ van an 0 0.8
 * bottom-plate switch at vcmx
 vbp abp 0 {vcmx}
 vbpb bbp abp 1m
-XBP abp bbp on off vdd 0 tgate wn=2 wp=2
+XBP abp bbp on off vdd 0 tg_bottom
 
 .control
 set num_threads=1

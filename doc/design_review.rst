@@ -31,7 +31,7 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        outputs on a rail.
      - blocks phase_margin, cm_phase_margin, noise
      - The benches hold the voltage across each capacitor without a DC path (each Cs, each CMFB
-       sense capacitor) with a noiseless 1 Gohm and a DC source, and print no figure unless the
+       sense capacitor) with a noiseless 100 Mohm and a DC source, and print no figure unless the
        operating-point outputs are within 10 mV of the transient's.
      - the opcheck inside stab (kraalhold.stab) and noise, which fail the run when missed
    * - R3

@@ -4,6 +4,12 @@
 .include tgate.spice
 .include tgate_lvt.spice
 
+* Bottom-plate switch near vcmx (0.3 V), where a standard gate is driven hard. 4/4 um
+* (about 330 ohm at ss_cold) keeps the summing node near vcmx while the input tracks.
+.subckt tg_bottom a b on onb vdd vss
+XTG a b on onb vdd vss tgate wn=4 wp=4
+.ends tg_bottom
+
 .subckt sh_core vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b
 * input switches, open on p1 after the bottom plates
 XSIP inp ap p1 p1b vdd vss tg_in
@@ -38,10 +44,9 @@ XCSN10 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCSN11 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCSN12 xn an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bottom-plate switches near vcmx (0.4 V), where a standard gate is driven hard.
-* 4/4 um keeps the summing node within about 15 mV of vcmx while the input tracks.
-XSBP xp vcmx p1a p1ab vdd vss tgate wn=4 wp=4
-XSBN xn vcmx p1a p1ab vdd vss tgate wn=4 wp=4
+* bottom-plate switches, open first on p1a
+XSBP xp vcmx p1a p1ab vdd vss tg_bottom
+XSBN xn vcmx p1a p1ab vdd vss tg_bottom
 
 * amplifier, xp on the inverting input because outp flips onto ap
 XOTA vdd vss xn xp outp outn vcmfb vbp vbpc vbnc vbn ota_fc

@@ -10,6 +10,10 @@
 * band that lvt devices are there to avoid. The pull-downs to the rails are
 * standard devices in the substrate and in an n-well at vdd, and every
 * junction stays reverse biased in both phases.
+* The rail pulls (XBNR, XBPR) are 4 um although they only move well charge. At
+* turn-off the main gates kick the wells past the rails, and with 0.42 um pulls the
+* input switch's n-well took about 8 ns to return, which left a 0.17 % tail on the
+* held value at ss_cold.
 .subckt tg_lvt a b on onb vdd vss wn=10 nfn=2 wp=40 nfp=8
 * main devices
 XMN a on b bn sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf={nfn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58*nfn} ps={2*wn+0.58*nfn}
@@ -18,12 +22,12 @@ XMP a onb b bp sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf={nfp} ad={0.29*wp} a
 * n body on a when on, minimum switches because they only move the well charge
 XBNN a on bn bn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBNP a onb bn bp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBNR bn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBNR bn onb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p body on a when on
 XBPN a on bp bn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPP a onb bp bp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBPR bp on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBPR bp on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tg_lvt
 
 * Input switch, 52/440 um. The widths hold the resistance change over 0.45 to

@@ -165,10 +165,12 @@ alter @vhsp[dc] = $hcsp_v
 alter @vhsn[dc] = $hcsn_v
 alter @vhcp[dc] = $hccp_v
 alter @vhcn[dc] = $hccn_v
-alter rhsp = 1e9
-alter rhsn = 1e9
-alter rhcp = 1e9
-alter rhcn = 1e9
+* 100 Mohm, since the off switches' leakage at 125 C through 1 Gohm moved the operating point
+* by 19 mV; with 2.5 pF the corner is still at 640 Hz, below the 1 kHz start of every sweep
+alter rhsp = 1e8
+alter rhsn = 1e8
+alter rhcp = 1e8
+alter rhcn = 1e8
 op
 let opp = v(outp)
 let opn = v(outn)

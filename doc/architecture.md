@@ -141,7 +141,7 @@ read at the falling edge of p2a.
 
 An AC or .noise run of a switched-capacitor circuit has no DC path through its capacitors. The stab
 and noise benches therefore run a short transient first, read the voltage across each capacitor
-that has no DC path, and hold it there for the operating point with a noiseless 1 Gohm resistor in
+that has no DC path, and hold it there for the operating point with a noiseless 100 Mohm resistor in
 series with a DC source. The deck prints no figure unless its operating-point outputs are within
 10 mV of the transient's.
 

@@ -68,6 +68,14 @@ with "Too many iterations without convergence". Cause: the input source named in
 AC value. Fix: the source carries `ac 1`, and `delete all` before the analysis, since a `save`
 list leaves the noise analysis nothing to save. Run: noise at tt.
 
+## Operating point off at 125 C in the stab and noise benches
+
+Symptom: at ss_hot and ff_hot the hold operating point missed the transient's outputs by 18.9 mV,
+so stab and noise printed no figure. Cause: the held capacitor voltages were applied through
+1 Gohm, and the off switches' junction leakage at 125 C drops volts across it at DC. Fix: 100 Mohm,
+whose corner with 2.5 pF (640 Hz) stays below the 1 kHz start of the sweeps. Run: the first whole
+signoff run, stab and noise at ss_hot and ff_hot.
+
 ## Held value above the final value at the end of the hold
 
 Symptom: the held value at the end of a normal hold is 0.8 % above the value the output reaches in
