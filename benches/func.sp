@@ -6,9 +6,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
-* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
-* that the next stage's own switch kicks back onto the outputs.
-vread readlevel 0 {0.95*vdd}
 ibias vdd ibias 20u
 
 * differential staircase, -FS to +FS, changing in mid-hold
@@ -21,22 +18,23 @@ rsn srcn inn 50
 
 * clock: low holds, high samples
 vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+* Held values are read where clk rises and ends the hold. The next stage's own switch
+* opens after that, and the charge it kicks back onto the outputs is not ours.
 rclk clksrc clk 50
 
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
-save v(outp) v(outn) v(p2ao) v(readlevel)
+save v(outp) v(outn) v(clk) v(half)
 tran 50p 2900n
 let vdiff = v(outp) - v(outn)
 let levels = vector(5)*0.3 - 0.6
 let errmax = 0
 let k = 0
 while k < 5
-  let nfall = 41 + 4*k
-  meas tran tk when v(p2ao)=v(readlevel) fall=$&nfall
-  let tk = tk - 50e-12
+  let nrise = 41 + 4*k
+  meas tran tk when v(clk)=v(half) rise=$&nrise
   meas tran vk find vdiff at=$&tk
   meas tran cmk find v(outp) at=$&tk
   meas tran cmn find v(outn) at=$&tk

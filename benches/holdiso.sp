@@ -6,9 +6,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
-* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
-* that the next stage's own switch kicks back onto the outputs.
-vread readlevel 0 {0.95*vdd}
 ibias vdd ibias 20u
 
 * +FS throughout, except -FS from 2103 to 2130 ns, inside the hold that starts at 2100 ns
@@ -18,20 +15,20 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+* Held values are read where clk rises and ends the hold. The next stage's own switch
+* opens after that, and the charge it kicks back onto the outputs is not ours.
 rclk clksrc clk 50
 
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
-save v(outp) v(outn) v(p2ao) v(readlevel) v(half) v(xdut.p1)
+save v(outp) v(outn) v(clk) v(half) v(xdut.p1)
 tran 50p 2130n
 let vdiff = v(outp) - v(outn)
-meas tran tstill when v(p2ao)=v(readlevel) fall=1 td=2060n
-let tstill = tstill - 50e-12
+meas tran tstill when v(clk)=v(half) rise=1 td=2060n
 meas tran vstill find vdiff at=$&tstill
-meas tran tmoved when v(p2ao)=v(readlevel) fall=1 td=2110n
-let tmoved = tmoved - 50e-12
+meas tran tmoved when v(clk)=v(half) rise=1 td=2110n
 meas tran vmoved find vdiff at=$&tmoved
 meas tran topen when v(xdut.p1)=v(half) fall=1 td=2090n
 let margin = (2103e-9 - topen)*1e9

@@ -6,9 +6,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
-* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
-* that the next stage's own switch kicks back onto the outputs.
-vread readlevel 0 {0.95*vdd}
 ibias vdd ibias 20u
 
 * zero input for 41 periods, then +0.3 V differential for the gain
@@ -18,23 +15,22 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+* Held values are read where clk rises and ends the hold. The next stage's own switch
+* opens after that, and the charge it kicks back onto the outputs is not ours.
 rclk clksrc clk 50
 
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
-save v(outp) v(outn) v(p2ao) v(readlevel)
+save v(outp) v(outn) v(clk) v(half)
 tran 50p 2200n
 let vdiff = v(outp) - v(outn)
-meas tran tzero when v(p2ao)=v(readlevel) fall=41
-let tzero = tzero - 50e-12
+meas tran tzero when v(clk)=v(half) rise=41
 meas tran vzero find vdiff at=$&tzero
-meas tran tstep when v(p2ao)=v(readlevel) fall=44
-let tstep = tstep - 50e-12
+meas tran tstep when v(clk)=v(half) rise=44
 meas tran vstep find vdiff at=$&tstep
-meas tran tfirst when v(p2ao)=v(readlevel) fall=38
-let tfirst = tfirst - 50e-12
+meas tran tfirst when v(clk)=v(half) rise=38
 meas tran cpf find v(outp) at=$&tfirst
 meas tran cnf find v(outn) at=$&tfirst
 meas tran cpl find v(outp) at=$&tzero

@@ -6,9 +6,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
-* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
-* that the next stage's own switch kicks back onto the outputs.
-vread readlevel 0 {0.95*vdd}
 ibias vdd ibias 20u
 
 * +FS until 2237.5 ns, then -FS
@@ -21,25 +18,25 @@ rsn srcn inn 50
 * to 175 ns; the gate only changes while the raw clock is low, so no edge is cut
 vraw clkraw 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 bclk clksrc 0 v = v(clkraw) * (1 - u(time - 2060n)*u(2210n - time) - u(time - 2560n)*u(2710n - time))
+* Held values are read where clk rises and ends the hold. The next stage's own switch
+* opens after that, and the charge it kicks back onto the outputs is not ours.
 rclk clksrc clk 50
 
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
-save v(outp) v(outn) v(p2ao) v(readlevel)
+save v(outp) v(outn) v(clk) v(half)
 tran 20p 2730n
 let vdiff = v(outp) - v(outn)
 
 * +FS: normal hold 2000 to 2025 ns, stretched hold ends at 2225 ns
-meas tran tpos when v(p2ao)=v(readlevel) fall=1 td=2010n
-let tpos = tpos - 50e-12
+meas tran tpos when v(clk)=v(half) rise=1 td=2010n
 meas tran vpos find vdiff at=$&tpos
 meas tran vposfin find vdiff at=2220n
 
 * -FS: normal hold 2500 to 2525 ns, stretched hold ends at 2725 ns
-meas tran tneg when v(p2ao)=v(readlevel) fall=1 td=2510n
-let tneg = tneg - 50e-12
+meas tran tneg when v(clk)=v(half) rise=1 td=2510n
 meas tran vneg find vdiff at=$&tneg
 meas tran vnegfin find vdiff at=2720n
 

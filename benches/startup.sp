@@ -7,9 +7,6 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vddn vddnext 0 pwl(0 0 1u {vdd})
 vhalf half 0 {vdd/2}
-* Held values are read 50 ps before p2ao reaches 95 % on its fall, ahead of the charge
-* that the next stage's own switch kicks back onto the outputs.
-vread readlevel 0 {0.95*vdd}
 bref ref 0 v = v(vdd)/2
 ibias vdd ibias pwl(0 0 1u 20u)
 
@@ -21,6 +18,8 @@ rsn srcn inn 50
 
 vraw clkraw 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 bclk clksrc 0 v = v(clkraw)*v(vdd)/{vdd}
+* Held values are read where clk rises and ends the hold. The next stage's own switch
+* opens after that, and the charge it kicks back onto the outputs is not ours.
 rclk clksrc clk 50
 
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
@@ -29,7 +28,7 @@ xnext vddnext vss outp outn p2o p2ob p2ao p2aob ref nextstage
 * held samples from the end of the ramp to 8 us; the start is the first sample from which every
 * later one is within the function row's 6 mV and whose common mode is within 2 mV of the last
 .control
-save v(outp) v(outn) v(p2ao) v(readlevel)
+save v(outp) v(outn) v(clk) v(half)
 tran 50p 8010n uic
 let count = 139
 let heldv = vector(count)
@@ -38,8 +37,7 @@ let times = vector(count)
 let k = 0
 while k < count
   let td = (1000 + 50*k)*1e-9
-  meas tran tk when v(p2ao)=v(readlevel) fall=1 td=$&td
-  let tk = tk - 50e-12
+  meas tran tk when v(clk)=v(half) rise=1 td=$&td
   meas tran vp find v(outp) at=$&tk
   meas tran vn find v(outn) at=$&tk
   let heldv[k] = vp - vn

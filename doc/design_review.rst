@@ -81,7 +81,7 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        own phases with the pins.
      - medium
      - Four pins (p2o, p2ob, p2ao, p2aob) with their own buffers. p2a rises after p2. Held
-       values are read at the falling edge of p2ao.
+       values are read where clk rises, before the load's switch opens.
      - every transient bench drives the next stage from the pins
    * - V4
      - The hold load may be nearer 1.8 pF than 2.5 pF, which lowers phase margin and raises
@@ -119,4 +119,4 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - high
      - clk high samples and clk low holds. The next stage closes on p2ao and samples on its
        falling edge, which comes before p2 falls.
-     - every transient bench reads at the p2ao edge
+     - every transient bench drives its load from the pins

@@ -19,13 +19,15 @@ half, the summing node becomes the OTA's virtual ground, and the held charge giv
 Vout,diff = Vin,diff / (1 + 1/(A0 beta)) with beta = Cs / (Cs + Cp). The same capacitor samples and
 feeds back, so capacitor mismatch between the halves does not set the gain.
 
-The next stage samples our output at the end of p2. We bring out p2 and an advanced copy p2a that
-falls before p2. The next stage closes its sampling switch on p2a and opens it on the falling edge
-of p2a, so it has captured the output before p1 shorts outp to outn. Its reset and any other action
-must wait for p2 to fall.
+The next stage samples our output at the end of p2. We bring out buffered copies of p2 and of an
+advanced phase p2a that falls before p2, each with its complement (p2o, p2ob, p2ao, p2aob). The next
+stage closes its sampling switch on p2ao and opens it on the falling edge of p2ao, so it has
+captured the output before p1 shorts outp to outn. p2a rises after p2. The next stage's reset and
+any other action must wait for p2o to fall.
 
 ```
-             clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b  p2a,p2ab
+             clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b ──► switches
+                                   p2o,p2ob  p2ao,p2aob ──────► next stage
            ibias ──► sh_bias  ──► vbp vbpc vbnc vbn ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
@@ -36,7 +38,7 @@ must wait for p2 to fall.
    │                                    SC CMFB (p1, p2) ◄─ vcmo, vbn            │
    └─────────┬───────────────────────────────────────────────────────┬──────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TG p1]─ outn
-   pins:     p2, p2a ─► next stage     TGw: lvt TG with switched wells
+   TGw: lvt TG with switched wells
    bench:    source 50 ohm per side ─► inp, inn     outp, outn ─► next stage (1 pF per side)
 ```
 
@@ -47,10 +49,10 @@ of its parts. The top file only wires the leaf blocks.
 
 | Block | Ports | Contents |
 |---|---|---|
-| kraal_hold | vdd vss inp inn outp outn clk ibias p2 p2a | top level, instances only |
+| kraal_hold | vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob | top level, instances only |
 | sh_core | vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, input and bottom-plate switches |
 | sh_flip | vdd vss ap an outp outn p1 p1b p2 p2b | flip switches and the output short |
-| sh_clkgen | vdd vss clk p1 p1b p1a p1ab p2 p2b p2a p2ab | non-overlapping generator with advanced phases |
+| sh_clkgen | vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob | non-overlapping generator with advanced phases and the next stage's buffered copies |
 | sh_bias | vdd vss ibias vbp vbpc vbnc vbn | mirrors and wide-swing cascode bias from the bench current |
 | sh_vcm | vdd vss vcmo vcmx | poly divider with MIM decoupling |
 
@@ -60,8 +62,8 @@ of its parts. The top file only wires the leaf blocks.
 | outp, outn | out | held output during p2, shorted during p1 |
 | clk | in | 20 MHz, high samples, low holds |
 | ibias | in | 20 uA sourced into the pin |
-| p2 | out | hold phase, high while the output is valid or settling |
-| p2a | out | advanced hold phase, its falling edge is the next stage's sampling instant |
+| p2o, p2ob | out | hold phase and complement, high while the output settles and is valid |
+| p2ao, p2aob | out | advanced hold phase and complement, the fall of p2ao is the next stage's sampling instant |
 
 ## Clock phases
 
@@ -94,8 +96,14 @@ The wells are therefore switched: each body joins the driven terminal only while
 and goes to vss (p-well) or vdd (n-well) while it is off. The body switches are small standard
 devices whose own junctions stay reverse biased.
 
-The bottom-plate switches sit near vcmx, around 0.4 V, where a standard TG is driven hard. The
-output short and the CMFB switches move only small charges and are standard TGs too.
+The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is vdd/6
+(0.3 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
+the higher level. The output short is a minimum lvt TGw. The CMFB switches are wide standard TGs,
+since they only refresh small charges.
+
+The common-mode feedback senses each output with Cc (0.5 pF) onto the control node of half the
+OTA's NMOS sinks. A refresh capacitor Cr (0.15 pF) per side is charged to vcmo - vbn during p2 and
+sits across Cc during p1, so it never loads the outputs while they settle.
 
 ## Budgets
 
@@ -124,9 +132,10 @@ output short and the CMFB switches move only small charges and are standard TGs 
 Every bench is a plain ngspice deck in benches/. It feeds the circuit from {vdd}, drives the inputs
 through 50 ohm per side and the clock through 50 ohm with 100 ps edges, and loads each output with
 the next stage: a TG and 1 pF of cap_mim_m3_1 per side, closed on p2a and reset to vdd/2 while p2
-is low, driven from the p2 and p2a pins. Transient benches run at least 40 clock periods before
+is low, driven from the p2o and p2ao pins and their complements. Transient benches run at least 40 clock periods before
 any record and print the output common-mode drift over the record (cm_drift_mv). The held value is
-read at the falling edge of p2a.
+read where clk rises, which ends the hold half-period. The bench's own load switch opens a few
+hundred picoseconds later, and the charge it kicks back onto the outputs belongs to the next stage.
 
 | Bench | Figure | What it does |
 |---|---|---|

@@ -76,8 +76,13 @@ so stab and noise printed no figure. Cause: the held capacitor voltages were app
 whose corner with 2.5 pF (640 Hz) stays below the 1 kHz start of the sweeps. Run: the first whole
 signoff run, stab and noise at ss_hot and ff_hot.
 
-## Held value above the final value at the end of the hold
+## Held value above the final value
 
-Symptom: the held value at the end of a normal hold is 0.8 % above the value the output reaches in
-a hold stretched to 175 ns (settle at tt: err_pct = 0.82), and func at tt shows a gain of 1.007.
-Cause and fix: see the open items in the datasheet. Run: settle and func at tt, schematic.
+Symptom: the held value at the end of a normal hold was 0.8 % above the value reached in a hold
+stretched to 175 ns (settle at tt: err_pct = 0.82), and func at tt showed a gain of 1.007. Cause:
+the benches read the output at the 50 % point of p2ao's fall, while the next stage's switch was
+opening and kicking its channel charge, which depends on the signal level, back onto our outputs.
+Reading 50 ps before p2ao reaches 95 % still caught the start of that kick at ss_cold (0.13 %),
+because the load's PMOS gate moves first. Fix: the held value is read where clk rises, which ends
+the hold half-period and comes before the load's switch moves. Run: settle at tt and ss_cold,
+schematic, with the outputs dumped around the edge.
