@@ -88,7 +88,7 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        hold noise.
      - medium
      - Measured instead of assumed. The stab row carries the margin at every corner.
-     - stab (schematic, tt: 76.7 deg)
+     - stab row (schematic, run full3: 76.9 deg at tt, 72.5 deg worst at ff_cold)
    * - V5
      - The offset row names no corner, so 30 samples at tt alone may not be the worst.
      - low

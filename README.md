@@ -26,7 +26,30 @@ feedback, bias, references and the non-overlapping clock generator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from run full3: one
+`signoff run signoff/kraal_hold.toml` on the whole circuit at the five corners of the
+specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). The worst
+corner is named. signoff ended that run with SIGNOFF OPEN: the circuit is not signed off.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.31 mV | tt | schematic, full3 | met |
+| function, the same at every corner | at most 6 mV | 0.92 mV | ff_hot | schematic, full3 | met |
+| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -59.7 dBc (tt -78.6) | ss_cold | schematic, full3 | met on the schematic; the row asks for the extracted core, which is pending |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.00062 % | ss_cold | schematic, full3 | met on the schematic; extracted core pending |
+| phase_margin, hold-phase differential loop | at least 60 deg | 72.5 deg (tt 76.9) | ff_cold | schematic, full3 | met |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 70.4 deg | ss_cold | schematic, full3 | met |
+| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.61 mV | tt | schematic, full3 | met |
+| power, bias reference included | at most 4 mW | 2.24 mW | tt | schematic, full3 | met |
+| noise, differential output rms, hold .noise plus sampled kT/C | at most 150 uV | 249 uV | ff_hot | schematic, full3 | **missed**, in signoff/pending |
+| startup, supply ramp to first good held sample | at most 5 us | 1.83 us | ss_cold | schematic, full3 | met |
+| model_gain_error, model against transistors | at most 0.05 pp | none | none | none | **not measured**: no model yet, in signoff/pending |
+| sfdr_model (stretch) | at least 66 dBc | none | none | none | not measured: no model yet |
+| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0001 mV | ff_hot | schematic, full3 | met |
+
+Review runs that are not rows, kept in doc/review_runs.md: input switch dR 16.6 ohm over
+0.45 to 1.15 V at ss_cold; OTA open-loop gain 65.7 dB at vcmo and 61.9 dB at vcmo +- 0.3 V at
+ss_hot, 68.0 and 66.7 dB at ss_cold.
 
 ## Commands
 

@@ -86,3 +86,13 @@ Reading 50 ps before p2ao reaches 95 % still caught the start of that kick at ss
 because the load's PMOS gate moves first. Fix: the held value is read where clk rises, which ends
 the hold half-period and comes before the load's switch moves. Run: settle at tt and ss_cold,
 schematic, with the outputs dumped around the edge.
+
+## Output noise above the limit at every corner (open)
+
+Symptom: 249 uV rms at ff_hot against 150 uV, and 185 to 245 uV at the other corners; at ff_hot
+the hold phase gives 241 uV and the sampled kT/C 64 uV. Cause: in the hold phase the folded
+cascode's NMOS sinks and PMOS cascode sources add about 4.7 times the input pair's own noise, where
+the plan's review had budgeted a factor of 2.3 to 3. Fix: none yet; the row stands in
+signoff/pending. The next step is to lower the sinks' and sources' gm, spending the headroom
+margin of about 110 mV, and to weigh a larger load. Run: full3 (signoff run on the schematic,
+noise bench at all five corners).
