@@ -1,10 +1,6 @@
 * tg_sweep: switch on-resistance over the input range
-.include ../ip/tgate_lvt.spice
-.include ../ip/tgate.spice
 .include ../ip/sh_flip.spice
 .include ../ip/sh_core.spice
-
-.param vcmx=0.36
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -22,8 +18,8 @@ vfn outn 0 0.8
 XFLIP vdd 0 bfl an afl outn off on on off sh_flip
 van an 0 0.8
 
-* bottom-plate switch at vcmx
-vbp abp 0 {vcmx}
+* bottom-plate switch at vcmx, which sh_vcm sets to vdd/6
+vbp abp 0 {vdd/6}
 vbpb bbp abp 1m
 XBP abp bbp on off vdd 0 tg_bottom
 

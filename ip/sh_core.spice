@@ -5,7 +5,7 @@
 .include tgate_lvt.spice
 
 * Bottom-plate switch near vcmx (0.3 V), where a standard gate is driven hard. 4/4 um
-* (about 330 ohm at ss_cold) keeps the summing node near vcmx while the input tracks.
+* (about 270 ohm at ss_cold, tg_sweep) keeps the summing node near vcmx while the input tracks.
 .subckt tg_bottom a b on onb vdd vss
 XTG a b on onb vdd vss tgate wn=4 wp=4
 .ends tg_bottom

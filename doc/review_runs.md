@@ -8,7 +8,7 @@ schematic. The figures below are from that command on the first cut.
 
 benches/tg_sweep.sp sweeps each switch's driven terminal from 0.45 to 1.15 V with both terminals
 at the same voltage and 1 mV across the switch, at ss_cold (1.62 V, -40 C). The bottom-plate
-switch is measured at vcmx.
+switch is measured at vcmx, vdd/6 (an earlier version of the bench held it at 0.36 V and gave 325.6 ohm).
 
 | Figure | Value | Budget |
 |---|---|---|
@@ -16,7 +16,7 @@ switch is measured at vcmx.
 | input switch, highest resistance | 34.6 ohm | |
 | input switch, change over the range (dr_in_ohm) | 16.6 ohm | at most 20 ohm (12 ohm for the next pass) |
 | flip switch, highest resistance (r_flip_max_ohm) | 130.5 ohm | at most 150 ohm |
-| bottom-plate switch at vcmx (r_bp_ohm) | 325.6 ohm | a few hundred ohm |
+| bottom-plate switch at vcmx, vdd/6 = 0.27 V (r_bp_ohm) | 270.4 ohm | a few hundred ohm |
 
 The input switch's change of 16.6 ohm gives HD3 = omega Cs dR / 4 of about -64.6 dBc at
 9.0625 MHz with Cs = 2.47 pF.
