@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review
+.PHONY: run check test signoff pending review layout layout-png
 
 # whole circuit at the typical corner
 run:
@@ -28,3 +28,13 @@ review:
 	signoff sim $(MAIN) tg_sweep --corner ss_cold
 	signoff sim $(MAIN) ota_gain --corner ss_hot
 	signoff sim $(MAIN) ota_gain --corner ss_cold
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# drawn core
+layout: build/gds/sh_core.gds
+
+build/gds/sh_core.gds: layout/sh_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sh_core.tcl </dev/null
+	test -s $@
