@@ -234,27 +234,61 @@ proc row {units body ybase {xbase 0}} {
     set chan [expr {0.3 + 0.8 * $ng}]
     set bchan [expr {$chan + 0.8}]
 
-    # units
+    # Units wider than the tap reach are split into parts of near equal
+    # fingers, and a tap column goes in wherever the diffusion since the last
+    # one would pass 10 um, so every diffusion stays within 15 um of a tap.
+    set parts {}
+    foreach u $units {
+        lassign $u dev group fingers
+        set l [lindex $size($group) 2]
+        set most [expr {max(1, int(10.0 / ($l + 0.33)))}]
+        set count [expr {($fingers + $most - 1) / $most}]
+        for {set k 0} {$k < $count} {incr k} {
+            set share [expr {($fingers * ($k + 1)) / $count - ($fingers * $k) / $count}]
+            lappend parts [list $dev $group $share]
+        }
+    }
+
     set x [expr {$xbase + 1.0}]
     set placed {}
+    set taps {}
     set i 0
-    foreach u $units {
+    set lasttap ""
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set dcont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    foreach u $parts {
         lassign $u dev group fingers
         lassign $size($group) model wtot l nf
         set name ${dev}_$i
         set g [place $model $name $x [expr {$ybase + $bchan + 2.0}] \
             [list w $wf l $l nf $fingers guard 0 topc 1 botc 1 full_metal 1]]
+        lassign [extent [dict get $g $diff]] ux0 - ux1 -
+        if {$lasttap eq ""} {
+            set lasttap [expr {$ux0 - 0.7}]
+            lappend taps $lasttap
+        } elseif {$ux1 - $lasttap > 10.0} {
+            # move this part right to make room for a tap before it
+            set tapx [expr {$xprev + 0.7}]
+            set shift [expr {$tapx + 0.7 - $ux0}]
+            select cell $name
+            delete
+            set g [place $model $name [expr {$x + $shift}] [expr {$ybase + $bchan + 2.0}] \
+                [list w $wf l $l nf $fingers guard 0 topc 1 botc 1 full_metal 1]]
+            lassign [extent [dict get $g $diff]] ux0 - ux1 -
+            lappend taps $tapx
+            set lasttap $tapx
+        }
         lappend placed [list $dev $g]
         set fixed [dict get $g fixed]
         set x [expr {[lindex $fixed 2] + 0.4}]
+        set xprev $ux1
         incr i
     }
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set dcont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     lassign [extent [dict get [lindex $placed 0 1] $diff]] dx0 yd0 - yd1
     lassign [extent [dict get [lindex $placed end 1] $diff]] - - dx1 -
-    set lefttap [expr {$dx0 - 0.7}]
+    set lefttap [lindex $taps 0]
     set righttap [expr {$dx1 + 0.7}]
+    lappend taps $righttap
     set xl [expr {$lefttap - 0.4}]
     set xr [expr {$righttap + 0.4}]
 
@@ -262,8 +296,8 @@ proc row {units body ybase {xbase 0}} {
     set n [llength $sdnets]
     set span [expr {$yd1 - $yd0 - 0.1}]
     set slot [expr {$span / $n}]
-    set hb [expr {min($slot - 0.14, 3.0)}]
-    if {$hb < 0.3} { error "fingers too short for [llength $sdnets] straps: $units" }
+    set hb [expr {min($slot - 0.16, 3.0)}]
+    if {$hb < 0.28} { error "fingers too short for [llength $sdnets] straps: $units" }
     set bands {}
     for {set k 0} {$k < $n} {incr k} {
         set yc [expr {$yd0 + 0.05 + ($k + 0.5) * $slot}]
@@ -327,7 +361,7 @@ proc row {units body ybase {xbase 0}} {
     # taps and body strap below the lower gate channel
     set yb [expr {$ybot - 0.5 - 0.8 * $ng - 0.3}]
     strap $body $xl [expr {$yb - 0.5}] $xr $yb
-    foreach tx [list $lefttap $righttap] {
+    foreach tx $taps {
         tap $kind $tx $yd0 $yd1
         rect metal1 [expr {$tx - 0.145}] [expr {$yb - 0.45}] [expr {$tx + 0.145}] [expr {$yd0 + 0.3}]
         via via1 $tx [expr {$yb - 0.25}]
