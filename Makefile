@@ -38,3 +38,7 @@ build/gds/sh_core.gds: layout/sh_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sh_core.tcl </dev/null
 	test -s $@
+
+# picture of the drawn core for the docs
+layout-png: build/gds/sh_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py

@@ -412,43 +412,11 @@ proc next {box gap} {
     set y [expr {[lindex $box 3] + $gap}]
 }
 
-# amplifier: sinks interleaved by single fingers, pair in quarters ABBA BAAB
-next [row [interleave XMSP1 XMSN1 sink [fingers sink] 1] vss $y] $rowgap
-next [row [interleave XMSP2 XMSN2 sink [fingers sink] 1] vss $y] $rowgap
-next [row [list [list XMCNP ncas [fingers ncas]] [list XMCNN ncas [fingers ncas]]] vss $y] 3.0
-set quarter [expr {[fingers pair] / 4}]
-set pairunits {}
-foreach d {XMIP XMIN XMIN XMIP XMIN XMIP XMIP XMIN} { lappend pairunits [list $d pair $quarter] }
-next [row $pairunits tail $y] 3.0
-next [row [list [list XMCPP pcas [fingers pcas]] [list XMCPN pcas [fingers pcas]]] vdd $y] 3.0
-next [row [list [list XMPP psrc [fingers psrc]] [list XMT XMT [fingers XMT]] [list XMPN psrc [fingers psrc]]] vdd $y] 3.0
-
-# rail switches: bottom plates, CMFB, rail pulls of the input switches
-set u {}
-foreach d {XSIp_BNR XSIn_BNR} { lappend u [list $d pull_n 1] }
-foreach d {XSBP_MN XSBN_MN} { lappend u [list $d bot_n 1] }
-next [row $u vss $y] $rowgap
-set u {}
-foreach d {XSPF_MN XSNF_MN XRPB_MN XRNB_MN} { lappend u [list $d cmf_n 1] }
-next [row $u vss $y] $rowgap
-set u {}
-foreach d {XSPO_MN XSNO_MN XRPO_MN XRNO_MN} { lappend u [list $d cmo_n 1] }
-next [row $u vss $y] 3.0
-set u {}
-foreach d {XSIp_BPR XSIn_BPR} { lappend u [list $d pull_p 1] }
-foreach d {XSBP_MP XSBN_MP} { lappend u [list $d bot_p 1] }
-next [row $u vdd $y] 3.0
-set u {}
-foreach d {XSPF_MP XSNF_MP XRPB_MP XRNB_MP} { lappend u [list $d cmf_p 1] }
-next [row $u vdd $y] 3.0
-set u {}
-foreach d {XSPO_MP XSNO_MP XRPO_MP XRNO_MP} { lappend u [list $d cmo_p 1] }
-next [row $u vdd $y] 7.0
-
 # Input switches. The lvt NMOS sit in an isolated p-well over deep n-well,
 # body bn; the lvt PMOS in their own n-wells, body bp.
 set dnwells {}
-foreach side {p n} {
+proc inputswitch {side} {
+    global y dnwells rowgap
     set y0 [expr {$y + 3.0}]
     set y $y0
     set b1 [row [list [list XSI${side}_MN in_n [fingers in_n]]] bn$side $y]
@@ -457,12 +425,60 @@ foreach side {p n} {
     next $b2 $rowgap
     set b3 [row [list [list XSI${side}_BPN tie_n 1]] bn$side $y]
     set x1 [expr {max([lindex $b1 2], [lindex $b3 2])}]
-    lappend dnwells [list [expr {-2.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {[lindex $b3 3] + 1.5}]]
+    lappend dnwells [list -2.5 [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {[lindex $b3 3] + 1.5}]]
     set y [expr {[lindex $b3 3] + 8.0}]
     next [row [list [list XSI${side}_MP in_p [fingers in_p]]] bp$side $y] 3.0
     next [row [list [list XSI${side}_BNP tie_p 1]] bp$side $y] 3.0
     next [row [list [list XSI${side}_BPP tie_p 1]] bp$side $y] 7.0
 }
+
+# rail switches: bottom plates, CMFB, rail pulls of the input switches
+proc railswitches {} {
+    global y rowgap
+    set u {}
+    foreach d {XSIp_BNR XSIn_BNR} { lappend u [list $d pull_n 1] }
+    foreach d {XSBP_MN XSBN_MN} { lappend u [list $d bot_n 1] }
+    next [row $u vss $y] $rowgap
+    set u {}
+    foreach d {XSPF_MN XSNF_MN XRPB_MN XRNB_MN} { lappend u [list $d cmf_n 1] }
+    next [row $u vss $y] $rowgap
+    set u {}
+    foreach d {XSPO_MN XSNO_MN XRPO_MN XRNO_MN} { lappend u [list $d cmo_n 1] }
+    next [row $u vss $y] 3.0
+    set u {}
+    foreach d {XSIp_BPR XSIn_BPR} { lappend u [list $d pull_p 1] }
+    foreach d {XSBP_MP XSBN_MP} { lappend u [list $d bot_p 1] }
+    next [row $u vdd $y] 3.0
+    set u {}
+    foreach d {XSPF_MP XSNF_MP XRPB_MP XRNB_MP} { lappend u [list $d cmf_p 1] }
+    next [row $u vdd $y] 3.0
+    set u {}
+    foreach d {XSPO_MP XSNO_MP XRPO_MP XRNO_MP} { lappend u [list $d cmo_p 1] }
+    next [row $u vdd $y] 7.0
+}
+
+# amplifier: pair in quarters ABBA BAAB, sinks interleaved by single fingers
+proc amplifier {} {
+    global y rowgap
+    set quarter [expr {[fingers pair] / 4}]
+    set pairunits {}
+    foreach d {XMIP XMIN XMIN XMIP XMIN XMIP XMIP XMIN} { lappend pairunits [list $d pair $quarter] }
+    next [row $pairunits tail $y] 3.0
+    next [row [list [list XMCNP ncas [fingers ncas]] [list XMCNN ncas [fingers ncas]]] vss $y] $rowgap
+    next [row [interleave XMSP1 XMSN1 sink [fingers sink] 1] vss $y] $rowgap
+    next [row [interleave XMSP2 XMSN2 sink [fingers sink] 1] vss $y] 3.0
+    next [row [list [list XMCPP pcas [fingers pcas]] [list XMCPN pcas [fingers pcas]]] vdd $y] 3.0
+    next [row [list [list XMPP psrc [fingers psrc]] [list XMT XMT [fingers XMT]] [list XMPN psrc [fingers psrc]]] vdd $y] 3.0
+}
+
+# The summing-node and plate switches sit in the middle, level with the
+# capacitor array, so that xp, xn, ap and an stay short.
+inputswitch p
+set railbottom $y
+railswitches
+set railtop $y
+inputswitch n
+amplifier
 set stacktop $y
 
 foreach d $dnwells {
@@ -483,16 +499,26 @@ foreach d $dnwells {
 set xmax 0.0
 foreach r $rows { set xmax [expr {max($xmax, [lindex $r 3])}] }
 foreach d $dnwells { set xmax [expr {max($xmax, [lindex $d 2] + 2.0)}] }
-set nets $ports
-foreach n $probes { if {$n ni $nets} { lappend nets $n } }
-foreach s $straps { if {[lindex $s 0] ni $nets} { lappend nets [lindex $s 0] } }
+# The tracks nearest the capacitors keep the summing nodes apart: each has a
+# quiet or low-impedance neighbour, never the other summing node or a clock.
+set last {p1 p1b p1a p1ab p2 p2b vdd outp outn vcmfb vss xp ap an xn}
+set nets {}
+foreach n [concat $ports $probes] { if {$n ni $nets && $n ni $last} { lappend nets $n } }
+foreach s $straps { if {[lindex $s 0] ni $nets && [lindex $s 0] ni $last} { lappend nets [lindex $s 0] } }
+lappend nets {*}$last
 set x [expr {$xmax + 3.0}]
 foreach n $nets {
     set w [expr {$n in {vdd vss} ? 2.0 : 0.5}]
     set track($n) [list [expr {$x + $w / 2.0}] $w]
-    set x [expr {$x + $w + 0.5}]
+    set span($n) {}
+    set x [expr {$x + $w + 0.8}]
 }
 set busright $x
+
+proc reach {net y0 y1} {
+    global span
+    lappend span($net) $y0 $y1
+}
 
 proc trackx {net} {
     global track
@@ -503,6 +529,7 @@ foreach s $straps {
     lassign $s net x0 y0 x1 y1
     set tx [trackx $net]
     rect metal2 $x1 $y0 [expr {$tx + 0.2}] $y1
+    reach $net $y0 $y1
     via via2 $tx [expr {($y0 + $y1) / 2.0}] 0.28 [expr {min($y1 - $y0, 2.0)}] {0.06 0} {0.06 0.06}
 }
 
@@ -510,6 +537,7 @@ foreach s $straps {
 proc line {net layer y x1 h} {
     set tx [trackx $net]
     rect $layer [expr {$tx - 0.8}] [expr {$y - $h / 2.0}] $x1 [expr {$y + $h / 2.0}]
+    reach $net [expr {$y - 2.0}] [expr {$y + $h / 2.0}]
     if {$layer eq "metal5"} {
         # Magic keeps no via3 under a via4, so the drop steps down beside it
         via via4 $tx $y
@@ -530,7 +558,7 @@ set csunits [lindex $size(cs) 3]
 set nrow [expr {$csunits / ([llength $pattern] / 2)}]
 set ncol [expr {[llength $pattern] + 2}]
 set arrayx [expr {$busright + 4.0}]
-set arrayy 12.0
+set arrayy [expr {($railbottom + $railtop) / 2.0 - ($csunits / ([llength $pattern] / 2) + 2) * $pitchy / 2.0}]
 lassign $size(cs) - cw cl
 set k 0
 for {set i 0} {$i < $ncol} {incr i} {
@@ -624,23 +652,25 @@ foreach {name group top bottom} {
 }
 set captop $cy
 
-# Tracks, full height, labelled at the top
-set ylow -4.0
-set yhigh [expr {max($stacktop, $captop)}]
+# Tracks over the span of their own connections, labelled at the top
+set index 1
 foreach n $nets {
     lassign $track($n) tx w
-    rect metal3 [expr {$tx - $w / 2.0}] [expr {$south2 - 2.0}] [expr {$tx + $w / 2.0}] $yhigh
-    if {$ylow > $south2 - 2.0} { set ylow [expr {$south2 - 2.0}] }
-}
-set index 1
-foreach n [concat $ports $probes] {
-    lassign $track($n) tx w
-    box [grid [expr {$tx - 0.2}]]um [grid [expr {$yhigh - 1.0}]]um [grid [expr {$tx + 0.2}]]um [grid [expr {$yhigh - 0.5}]]um
-    label $n c metal3
-    if {$n in $ports} {
-        port make $index
-        incr index
+    if {![llength $span($n)]} { error "net $n has no connection" }
+    set y0 [expr {[tcl::mathfunc::min {*}$span($n)] - 0.5}]
+    set y1 [expr {[tcl::mathfunc::max {*}$span($n)] + 1.5}]
+    rect metal3 [expr {$tx - $w / 2.0}] $y0 [expr {$tx + $w / 2.0}] $y1
+    if {$n in $ports || $n in $probes} {
+        box [grid [expr {$tx - 0.2}]]um [grid [expr {$y1 - 1.0}]]um [grid [expr {$tx + 0.2}]]um [grid [expr {$y1 - 0.5}]]um
+        label $n c metal3
     }
+}
+foreach n $ports {
+    lassign $track($n) tx w
+    set y1 [expr {[tcl::mathfunc::max {*}$span($n)] + 1.5}]
+    box [grid [expr {$tx - 0.2}]]um [grid [expr {$y1 - 1.0}]]um [grid [expr {$tx + 0.2}]]um [grid [expr {$y1 - 0.5}]]um
+    port make $index
+    incr index
 }
 
 select top cell
