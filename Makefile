@@ -16,7 +16,7 @@ test:
 	python3 -m pytest -q
 
 # signoff exits 1 on SIGNOFF FAIL, which fails the target
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -1,6 +1,7 @@
 # sh_core layout from the kit's device generators
 
-# Device sizes, as in the schematic: total w (um), l (um), fingers
+# Device sizes as in the schematic: MOS total w, l (um) and fingers, MIM w, l
+# (um) and units
 array set size {
     XMT     {pfet_01v8      1248  1     26}
     pair    {pfet_01v8      96    0.25  16}
@@ -109,14 +110,6 @@ proc via {kind x y {w 0} {h 0} {lower {}} {upper {}}} {
     rect $kind $x0 $y0 $x1 $y1
 }
 
-# Vias from metal a up to metal b at one spot
-proc stack {x y from to {w 0} {h 0}} {
-    set kinds {via1 via2 via3 via4}
-    for {set i $from} {$i < $to} {incr i} {
-        via [lindex $kinds [expr {$i - 1}]] $x $y $w $h
-    }
-}
-
 # Generated cells: place with the lower-left of the fixed box at x y and read
 # the shapes back from the written cell, in top-cell um.
 array set geomcache {}
@@ -201,18 +194,18 @@ proc strap {net x0 y0 x1 y1} {
 proc tap {kind x y0 y1} {
     if {$kind eq "n"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
     rect $diff [expr {$x - 0.21}] [expr {$y0 - 0.04}] [expr {$x + 0.21}] [expr {$y1 + 0.04}]
-    rect locali [expr {$x - 0.085}] [expr {$y0 + 0.0}] [expr {$x + 0.085}] [expr {$y1 - 0.0}]
+    rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     rect $cont [expr {$x - 0.085}] [expr {$y0 + 0.08}] [expr {$x + 0.085}] [expr {$y1 - 0.08}]
     rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.08}] [expr {$x + 0.085}] [expr {$y1 - 0.08}]
     rect metal1 [expr {$x - 0.145}] [expr {$y0 + 0.02}] [expr {$x + 0.145}] [expr {$y1 - 0.02}]
 }
 
-# One row of MOS units of equal finger size. units: list of {device fingers}.
-# The units sit side by side between two taps; sources and drains go to
-# metal2 straps over the diffusion, gates to straps in channels above and
-# below, the taps to a body strap below.
+# One row of MOS units of equal finger width, each unit {device group fingers}.
+# The units sit side by side between taps. Sources and drains go to metal2
+# straps over the diffusion, gates to straps in channels above and below, and
+# the taps to a body strap at the bottom.
 set rowgap 1.5
-proc row {units body ybase {xbase 0}} {
+proc row {units body ybase} {
     global size conn rows
     set wf ""
     foreach u $units {
@@ -249,7 +242,7 @@ proc row {units body ybase {xbase 0}} {
         }
     }
 
-    set x [expr {$xbase + 1.0}]
+    set x 1.0
     set placed {}
     set taps {}
     set i 0
@@ -372,20 +365,13 @@ proc row {units body ybase {xbase 0}} {
     if {$kind eq "p"} {
         rect nwell [expr {$xl - 0.2}] [expr {$yd0 - 1.0}] [expr {$xr + 0.2}] [expr {$yd1 + 1.0}]
     }
-    lappend rows [list $group $xl $ybotall $xr $ytopall $kind $body]
+    lappend rows [list $xl $ybotall $xr $ytopall]
     return [list $xl $ybotall $xr $ytopall $yd0 $yd1]
 }
 
 load sh_core
 box 0um 0um 0um 0um
 set rows {}
-
-# Unit lists
-proc units {dev group count fingers} {
-    set out {}
-    for {set i 0} {$i < $count} {incr i} { lappend out [list $dev $group $fingers] }
-    return $out
-}
 
 # Interleave two matched devices in single units, ABBA by pairs
 proc interleave {a b group count fingers} {
@@ -497,7 +483,7 @@ foreach d $dnwells {
 
 # Bus: one metal3 track per net, right of the widest row
 set xmax 0.0
-foreach r $rows { set xmax [expr {max($xmax, [lindex $r 3])}] }
+foreach r $rows { set xmax [expr {max($xmax, [lindex $r 2])}] }
 foreach d $dnwells { set xmax [expr {max($xmax, [lindex $d 2] + 2.0)}] }
 # The tracks nearest the capacitors keep the summing nodes apart: each has a
 # quiet or low-impedance neighbour, never the other summing node or a clock.

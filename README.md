@@ -26,7 +26,8 @@ feedback, bias, references and the non-overlapping clock generator.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from run full3: one
+Every figure below comes from the schematic (the whole-circuit configuration does not simulate
+the drawn core yet), from run full3: one
 `signoff run signoff/kraal_hold.toml` on the whole circuit at the five corners of the
 specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). The worst
 corner is named. signoff ended that run with SIGNOFF OPEN: the circuit is not signed off.
@@ -86,5 +87,8 @@ failing item stands in signoff/pending, which CI prints.
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
 | kraalhold/ | the THD and loop-gain measurements, with their tests in tests/ |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | architecture, design review, failures, review runs |
+| layout/ | the Magic script that draws sh_core (`make layout`, see doc/layout.md) |
+| scripts/ | the script that renders the layout picture (`make layout-png`) |
+| signoff/ | the signoff configurations, the locked limits and the pending list |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| doc/ | architecture, layout, design review, failures, review runs |
