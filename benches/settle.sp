@@ -45,6 +45,12 @@ meas tran cnf find v(outn) at=$&tpos
 meas tran cpl find v(outp) at=$&tneg
 meas tran cnl find v(outn) at=$&tneg
 
+* time from the start of the hold to within 0.1 % of the settled value, our own budget
+meas tran thold when v(clk)=v(half) fall=1 td=1990n
+let bandpos = abs(vdiff - vposfin)/abs(vposfin)
+meas tran tband when bandpos=1e-3 cross=last from=1990n to=2024n
+let tsettle = (tband - thold)*1e9
+
 let errpos = abs(vpos - vposfin)/abs(vposfin)*100
 let errneg = abs(vneg - vnegfin)/abs(vnegfin)*100
 let err = errpos
@@ -56,5 +62,6 @@ echo "err_pos_pct = $&errpos"
 echo "err_neg_pct = $&errneg"
 echo "err_pct = $&err"
 echo "cm_drift_mv = $&drift"
+echo "t_settle_ns = $&tsettle"
 .endc
 .end

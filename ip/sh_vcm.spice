@@ -1,7 +1,8 @@
 * Common-mode references from a poly divider
 .subckt sh_vcm vdd vss vcmo vcmx
 
-* upper leg, 9 units of about 3.8 kohm; 18 units draw 26 uA at 1.8 V
+* Upper leg, 8 units of about 3.8 kohm; 17 units draw 28 uA at 1.8 V. vcmo sits at 9/17 of
+* vdd, 48 mV above mid-rail at 1.62 V, because the NMOS stack is the taller one at ss_hot.
 XRU1 vdd ra1 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRU2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRU3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=7
@@ -9,8 +10,7 @@ XRU4 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRU5 ra4 ra5 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRU6 ra5 ra6 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRU7 ra6 ra7 vss sky130_fd_pr__res_high_po w=0.69 l=7
-XRU8 ra7 ra8 vss sky130_fd_pr__res_high_po w=0.69 l=7
-XRU9 ra8 vcmo vss sky130_fd_pr__res_high_po w=0.69 l=7
+XRU8 ra7 vcmo vss sky130_fd_pr__res_high_po w=0.69 l=7
 
 * middle leg, 6 units
 XRM1 vcmo rb1 vss sky130_fd_pr__res_high_po w=0.69 l=7
