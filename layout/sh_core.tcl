@@ -3,12 +3,12 @@
 # Device sizes as in the schematic: MOS total w, l (um) and fingers, MIM w, l
 # (um) and units
 array set size {
-    XMT     {pfet_01v8      1248  1     26}
-    pair    {pfet_01v8      96    0.25  16}
-    sink    {nfet_01v8      234   1.5   13}
-    ncas    {nfet_01v8      312   0.75  13}
-    pcas    {pfet_01v8      624   0.75  13}
-    psrc    {pfet_01v8      624   1     13}
+    XMT     {pfet_01v8      1824  1     38}
+    pair    {pfet_01v8      342   0.35  19}
+    sink    {nfet_01v8      114   1.5   19}
+    ncas    {nfet_01v8      228   0.75  19}
+    pcas    {pfet_01v8      912   0.75  19}
+    psrc    {pfet_01v8      912   1     19}
     in_n    {nfet_01v8_lvt  52    0.15  13}
     in_p    {pfet_01v8_lvt  440   0.35  88}
     tie_n   {nfet_01v8_lvt  1     0.15  1}
@@ -24,6 +24,7 @@ array set size {
     cs      {cap_mim_m3_1   10    10    12}
     cc      {cap_mim_m3_1   15.66 15.66 1}
     cr      {cap_mim_m3_1   8.51  8.51  1}
+    cl      {cap_mim_m3_1   22.35 22.35 4}
 }
 
 # Drain, gate, source and body of every device, flattened
@@ -443,13 +444,10 @@ proc railswitches {} {
     next [row $u vdd $y] 7.0
 }
 
-# amplifier: pair in quarters ABBA BAAB, sinks interleaved by single fingers
+# amplifier: pair and sinks interleaved by single fingers
 proc amplifier {} {
     global y rowgap
-    set quarter [expr {[fingers pair] / 4}]
-    set pairunits {}
-    foreach d {XMIP XMIN XMIN XMIP XMIN XMIP XMIP XMIN} { lappend pairunits [list $d pair $quarter] }
-    next [row $pairunits tail $y] 3.0
+    next [row [interleave XMIP XMIN pair [fingers pair] 1] tail $y] 3.0
     next [row [list [list XMCNP ncas [fingers ncas]] [list XMCNN ncas [fingers ncas]]] vss $y] $rowgap
     next [row [interleave XMSP1 XMSN1 sink [fingers sink] 1] vss $y] $rowgap
     next [row [interleave XMSP2 XMSN2 sink [fingers sink] 1] vss $y] 3.0
@@ -634,6 +632,24 @@ foreach {name group top bottom} {
     set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
     via via4 $sx [expr {$ym - $h / 4.0}]
     line $bottom metal5 [expr {$ym - $h / 4.0}] [expr {$sx + 0.8}] 1.6
+    set cy [expr {[lindex $bottomplate 3] + 4.0}]
+}
+
+# Hold load above them, top plates on the outputs, bottom plates on vss
+set loads {}
+for {set k 1} {$k <= [lindex $size(cl) 3]} {incr k} {
+    if {$k % 2} { lappend loads XCLP$k outp XCLN$k outn } else { lappend loads XCLN$k outn XCLP$k outp }
+}
+lassign $size(cl) - cw cl
+foreach {name net} $loads {
+    set g [place cap_mim_m3_1 $name $arrayx $cy [list w $cw l $cl]]
+    lassign [capgeom $g] plate strap bottomplate
+    set h [expr {[lindex $plate 3] - [lindex $plate 1]}]
+    set ym [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
+    line $net metal4 [expr {$ym + $h / 4.0}] [expr {[lindex $plate 0] + 1.0}] 1.0
+    set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
+    via via4 $sx [expr {$ym - $h / 4.0}]
+    line vss metal5 [expr {$ym - $h / 4.0}] [expr {$sx + 0.8}] 1.6
     set cy [expr {[lindex $bottomplate 3] + 4.0}]
 }
 set captop $cy
