@@ -65,3 +65,14 @@ signoff/sh_core.toml runs DRC (Magic's full rules and KLayout's deck), LVS and e
 core, and the function row on the extracted core. Its area goal is 150,000 um2. The planted fault
 tests/faults/cascode_wrong_fold.patch ties the n-side output cascode's source to foldp, and LVS
 must fail on it.
+
+`signoff run signoff/sh_core.toml` on the first layout with the resized OTA, with the estimated
+wire loads gone from the schematic, ended SIGNOFF PASS in 26 minutes on two cores. DRC found no
+violation, LVS matched 85 devices and 20 ports, extraction found 7,457 fF of wiring, and LVS
+caught the planted fault. The function row (held-value error over the staircase, the whole
+circuit with the extracted core, limit 6 mV) gave:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| err_max_mv | 0.70 | 0.64 | 0.97 | 0.71 | 1.26 |
+| cm_drift_mv | 18.4 | 11.4 | 16.8 | 21.8 | 21.1 |
