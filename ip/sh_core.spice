@@ -63,12 +63,4 @@ XCLN2 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 XCLN3 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 XCLN4 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
-* estimated wire loads, removed once the core is extracted
-CWAP ap vss 30f
-CWAN an vss 30f
-CWXP xp vss 10f
-CWXN xn vss 10f
-CWOP outp vss 20f
-CWON outn vss 20f
-CWCM vcmfb vss 5f
 .ends sh_core
