@@ -28,3 +28,4 @@ review:
 	signoff sim $(MAIN) tg_sweep --corner ss_cold
 	signoff sim $(MAIN) ota_gain --corner ss_hot
 	signoff sim $(MAIN) ota_gain --corner ss_cold
+	signoff sim $(MAIN) noise_split --corner ff_hot --schematic

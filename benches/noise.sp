@@ -83,9 +83,11 @@ if miss > 10
   echo "error: the hold operating point misses the transient's outputs by more than 10 mV"
   quit 1
 end
-noise v(outp,outn) vsp dec 20 1k 10g
+* the last 1 keeps each device's integrated noise, which make review groups
+noise v(outp,outn) vsp dec 20 1k 10g 1
 setplot noise2
 let vnhold = onoise_total
+print all > split_hold.txt
 set vnhold_v = "$&vnhold"
 
 * sampling: the plates are driven, only the CMFB capacitors float

@@ -52,16 +52,16 @@ XSBN xn vcmx p1a p1ab vdd vss tg_bottom
 XOTA vdd vss xn xp outp outn vcmfb vbp vbpc vbnc vbn ota_fc
 XCMFB vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b cmfb_sc
 
-* Hold load, 4 units of 1 pF a side. The output noise falls as the load grows, and
-* 4 pF more brings the sinks' and sources' share under the noise row with settling to spare.
-XCLP1 outp vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLP2 outp vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLP3 outp vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLP4 outp vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLN1 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLN2 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLN3 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-XCLN4 outn vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+* Hold load, 4 units of 1.29 pF a side. The output noise falls as the load grows, and
+* 5.2 pF more brings the OTA under the noise row with settling to spare at ss_cold.
+XCLP1 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLP2 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLP3 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLP4 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLN1 outn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLN2 outn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLN3 outn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCLN4 outn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * estimated wire loads, removed once the core is extracted
 CWAP ap vss 30f
