@@ -3,8 +3,8 @@
 We run one ngspice deck: a transient into the hold phase, then operating points in which every
 capacitor without a DC path keeps the voltage it had in the transient, then AC runs with
 Middlebrook's double injection. The differential loop is broken at the plates ap and an between
-sh_flip and sh_core. The common-mode loop is broken inside a copy of sh_core whose OTA takes its
-control voltage on a net of its own.
+sh_flip and sh_core. The common-mode loop is broken inside a copy of sh_core, schematic or
+extracted, whose control gates take their voltage on a net of their own.
 """
 
 import argparse
@@ -50,11 +50,30 @@ def subckt_body(text, name):
     raise StabError(f"no subcircuit {name} in the netlist")
 
 
+def instance_parts(tokens):
+    """Nodes and model (or subcircuit) name of an X line, parameters left out."""
+    end = len(tokens)
+    for index, token in enumerate(tokens[1:], 1):
+        if "=" in token:
+            end = index
+            break
+    return tokens[1 : end - 1], tokens[end - 1]
+
+
+def is_transistor(model):
+    return re.search(r"[np]fet", model) is not None
+
+
 def break_control_net(text, core="sh_core", amplifier="ota_fc", net="vcmfb"):
-    """Copy of the core in which the amplifier's control pin sits on net_a and the rest on net_c."""
+    """Copy of the core in which the control gates sit on net_a and the rest of net on net_c.
+
+    The control input is found in either form of the core: the amplifier's instance in the
+    schematic, or, in a flat extracted netlist, the transistors whose gate is on the net.
+    """
     body = subckt_body(text, core)
     out = []
     amplifier_lines = 0
+    gate_lines = 0
     for line in body:
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
@@ -65,18 +84,25 @@ def break_control_net(text, core="sh_core", amplifier="ota_fc", net="vcmfb"):
         if tokens and tokens[0].lower() == ".ends":
             out.append(".ends " + core + "_break")
             continue
-        if not tokens or tokens[0].startswith("*"):
+        if not tokens or tokens[0].startswith("*") or net not in tokens:
             out.append(line)
             continue
-        is_amplifier = tokens[0][0].lower() == "x" and amplifier in tokens[1:]
-        side = net + ("_a" if is_amplifier else "_c")
-        if is_amplifier:
-            amplifier_lines += 1
-            if net not in tokens:
-                raise StabError(f"the {amplifier} instance of {core} is not on net {net}")
-        out.append(" ".join(side if token == net else token for token in tokens))
-    if amplifier_lines != 1:
+        replaced = [token if token != net else net + "_c" for token in tokens]
+        if tokens[0][0].lower() == "x":
+            nodes, model = instance_parts(tokens)
+            if model == amplifier:
+                amplifier_lines += 1
+                replaced = [token if token != net else net + "_a" for token in tokens]
+            elif is_transistor(model) and len(nodes) == 4 and nodes[1] == net:
+                gate_lines += 1
+                replaced[2] = net + "_a"
+        out.append(" ".join(replaced))
+    if amplifier_lines and gate_lines:
+        raise StabError(f"{core} has both an {amplifier} instance and transistors gated by {net}")
+    if amplifier_lines > 1:
         raise StabError(f"{core} must hold exactly one {amplifier} instance, found {amplifier_lines}")
+    if not amplifier_lines and not gate_lines:
+        raise StabError(f"no {amplifier} instance and no transistor gate of {core} is on net {net}")
     return "\n".join(out) + "\n"
 
 

@@ -32,8 +32,41 @@ def test_break_refuses_missing_or_doubled_amplifier():
         break_control_net(CORE.replace("sh_core", "sh_other"))
     with pytest.raises(StabError, match="exactly one"):
         break_control_net(CORE.replace("cmfb_sc", "ota_fc"))
-    with pytest.raises(StabError, match="not on net"):
+    with pytest.raises(StabError, match="is on net vcmfb"):
         break_control_net(CORE.replace("+ vcmfb vbp", "+ vctl vbp"))
+
+
+FLAT = """* sh_core, extracted
+.subckt sh_core vdd vss xp xn outp outn
+X0 xota_foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 ad=5.22 pd=36.58 as=5.22 ps=36.58 w=18 l=1.5
+X1 xota_foldp vbn vss vss sky130_fd_pr__nfet_01v8 ad=5.22 pd=36.58 as=5.22 ps=36.58 w=18 l=1.5
+X2 vcmfb outn sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66
+X3 xcmfb_rtn p1b vcmfb vdd sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.15
+X4 xota_foldp vcmfb
++ vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.5
+C0 vcmfb vss 3.1f
+.ends sh_core
+"""
+
+
+def test_break_flat_netlist_moves_gates_only():
+    lines = break_control_net(FLAT).splitlines()
+    assert lines[0] == ".subckt sh_core_break vdd vss xp xn outp outn vcmfb_c vcmfb_a"
+    assert any(line.startswith("X0 xota_foldn vcmfb_a vss vss sky130_fd_pr__nfet_01v8") for line in lines)
+    assert any(line.startswith("X4 xota_foldp vcmfb_a vss vss") for line in lines)
+    assert any(line.startswith("X1 xota_foldp vbn vss vss") for line in lines)
+    # the sense capacitor, the switch's source and the wiring stay on the CMFB side
+    assert "X2 vcmfb_c outn sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66" in lines
+    assert any(line.startswith("X3 xcmfb_rtn p1b vcmfb_c vdd") for line in lines)
+    assert "C0 vcmfb_c vss 3.1f" in lines
+
+
+def test_break_flat_netlist_without_control_gate_fails():
+    with pytest.raises(StabError, match="is on net vcmfb"):
+        break_control_net(FLAT.replace("X0 xota_foldn vcmfb", "X0 xota_foldn vbn").replace("X4 xota_foldp vcmfb", "X4 xota_foldp vbn"))
+    mixed = FLAT.replace("C0 vcmfb vss 3.1f", "xamp vdd vss xn xp outp outn vcmfb vbp ota_fc")
+    with pytest.raises(StabError, match="both"):
+        break_control_net(mixed)
 
 
 def write_ratio(path, frequency, ratio):
