@@ -18,8 +18,8 @@ vfn outn 0 0.8
 XFLIP vdd 0 bfl an afl outn off on on off sh_flip
 van an 0 0.8
 
-* bottom-plate switch at vcmx, which sh_vcm sets to vdd/6
-vbp abp 0 {vdd/6}
+* bottom-plate switch at vcmx, which sh_vcm sets to 3/17 of vdd
+vbp abp 0 {3*vdd/17}
 vbpb bbp abp 1m
 XBP abp bbp on off vdd 0 tg_bottom
 

@@ -20,7 +20,7 @@ XRM4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRM5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRM6 rb5 vcmx vss sky130_fd_pr__res_high_po w=0.69 l=7
 
-* Lower leg, 3 units. vcmx at vdd/6 rather than 0.4 V keeps the input pair's
+* Lower leg, 3 units. vcmx at 3/17 of vdd rather than 0.4 V keeps the input pair's
 * tail in saturation at ss_cold and 1.62 V.
 XRL1 vcmx rc1 vss sky130_fd_pr__res_high_po w=0.69 l=7
 XRL2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.69 l=7

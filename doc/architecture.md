@@ -96,14 +96,26 @@ The wells are therefore switched: each body joins the driven terminal only while
 and goes to vss (p-well) or vdd (n-well) while it is off. The body switches are small standard
 devices whose own junctions stay reverse biased.
 
-The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is vdd/6
-(0.3 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
-the higher level. The output short is a minimum lvt TGw. The CMFB switches are wide standard TGs,
+The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is 3/17 of vdd
+(0.32 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
+the higher level. The output short is a minimum lvt TG. The CMFB switches are wide standard TGs,
 since they only refresh small charges.
 
 The common-mode feedback senses each output with Cc (0.5 pF) onto the control node of half the
 OTA's NMOS sinks. A refresh capacitor Cr (0.15 pF) per side is charged to vcmo - vbn during p2 and
 sits across Cc during p1, so it never loads the outputs while they settle.
+
+## The OTA
+
+The OTA is a folded cascode with a PMOS pair. Its hold-phase output noise is
+2 gamma kT/(beta C_Leff) times a noise factor, so only the load and the noise factor can lower it.
+The noise factor is one plus the other devices' noise over the pair's. The NMOS sinks lead it, so
+they run in strong inversion (6/1.5 um units, gm/Id near 7) and the pair gets more current than the
+cascode branches (480 uA against 280 uA a side), which shrinks every other share. The sinks still
+carry the pair's current plus the branch's, so the differential slew rate is unchanged. Each
+output carries 5.2 pF of MIM load, which buys the rest. vcmo sits at 9/17 of vdd, 48 mV above
+mid-rail, because the NMOS stack needs more headroom than the PMOS one at ss_hot. `make review`
+prints the split by group at ff_hot.
 
 ## Budgets
 
@@ -111,20 +123,20 @@ sits across Cc during p1, so it never loads the outputs while they settle.
 |---|---|---|
 | Cs | 2.5 pF per side, cap_mim_m3_1 units | sampled noise 2kT/(beta Cs) of 75 uV rms differential at ff_hot |
 | MIM orientation | top plate (c0) on the summing node | the metal3 bottom plate's substrate parasitic then loads a driven node |
-| Cp at the summing node | at most 0.28 pF | beta at least 0.9 |
-| load in hold, C_Leff | 2.5 to 3.0 pF per side | next stage, output parasitics, Cs Cp/(Cs+Cp), CMFB capacitors |
+| Cp at the summing node | as small as the pair allows | beta enters the hold noise and the loop time constant |
+| load in hold, C_Leff | about 7 pF per side | 5.2 pF of hold load in the core, next stage, output parasitics, Cs Cp/(Cs+Cp), CMFB capacitors |
 | OTA DC gain A0 | at least 60 dB at vcmo and vcmo ± 0.3 V, at ss_hot and ss_cold | gain error 1/(A0 beta) at most 0.11 % |
-| OTA input gm | at least 2 mS at ss_hot | loop time constant C_Leff/(beta gm) at most 1.6 ns |
+| OTA input gm | at least 4 mS at ss_hot | loop time constant C_Leff/(beta gm) near 1.6 ns |
 | non-dominant pole | at least 3 times the loop bandwidth | phase margin at least 65 degrees |
-| slew rate | at least 85 V/us at ss_hot | class-A folded cascode |
+| settling to 0.1 % | within 15 ns of the hold's start at ss_cold | leaves the rest of the half-period for the slow, hot corner |
 | settling | 0.05 % within 16 ns of p2 rising at ss_hot | limit 0.1 % in the 22.5 ns window |
-| hold noise 2 n gamma kT/(beta C_Leff) | at most 100 uV rms at 125 C | noise factor n about 2.5 |
-| total noise | at most 125 uV rms at ff_hot | limit 150 uV rms |
+| hold noise 2 n gamma kT/(beta C_Leff) | at most 110 uV rms at 125 C | the other devices add about 5.5 times the pair's noise power |
+| total noise | at most 135 uV rms on the schematic at every corner and crossing | limit 150 uV rms, with room for the drawn core |
 | input TG resistance change over the range | at most 20 ohm at ss_cold | HD3 = omega Cs dR / 4 |
 | flip TG resistance | at most 150 ohm at ss_cold | its pole stays above 5 times the loop bandwidth |
 | THD, all terms | at most -62 dBc at the worst corner | limit -56 dBc |
 | offset sigma | at most 2.2 mV at the OTA input | limit 4 mV at the S/H input |
-| power at tt | at most 3.3 mW: OTA 2.0, bias 0.2, vcm 0.1, clock 0.6, rest 0.4 | limit 4 mW |
+| power at tt | at most 3.3 mW: OTA 2.7, the rest 0.4 | limit 4 mW |
 | headroom at ss_hot, 1.62 V | each output cascode stack within 0.45 V of its rail | Vdsat grows with temperature |
 
 ## Benches

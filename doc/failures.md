@@ -87,12 +87,32 @@ because the load's PMOS gate moves first. Fix: the held value is read where clk 
 the hold half-period and comes before the load's switch moves. Run: settle at tt and ss_cold,
 schematic, with the outputs dumped around the edge.
 
-## Output noise above the limit at every corner (open)
+## Output noise above the limit at every corner
 
-Symptom: 249 uV rms at ff_hot against 150 uV, and 185 to 245 uV at the other corners; at ff_hot
-the hold phase gives 241 uV and the sampled kT/C 64 uV. Cause: in the hold phase the folded
-cascode's NMOS sinks and PMOS cascode sources add about 4.7 times the input pair's own noise, where
-the plan's review had budgeted a factor of 2.3 to 3. Fix: none yet; the row stands in
-signoff/pending. The next step is to lower the sinks' and sources' gm, spending the headroom
-margin of about 110 mV, and to weigh a larger load. Run: full3 (signoff run on the schematic,
-noise bench at all five corners).
+Symptom: 249 uV rms at ff_hot against 150 uV, and 185 to 245 uV at the other corners. At ff_hot
+the hold phase gave 241 uV and the sampled kT/C 64 uV. Cause: in the hold phase the folded
+cascode's NMOS sinks (gm/Id 12.3, 48 % of the power) and the cascodes and PMOS sources behind them
+added about 10 times the input pair's noise power, where the plan's review had budgeted a noise
+factor of 2.3 to 3. Fix: the sinks went into strong inversion (units of 6/1.5 um in place of
+18/1.5 um), the pair got more current than the cascode branches (480 against 280 uA a side), and
+each output got 5.2 pF of MIM hold load. The split by group is printed by `make review`. Runs: full3
+(signoff run on the schematic, noise at all five corners) for the symptom, then noise at ff_hot with
+`signoff sim` on working copies of each step: 160 uV with 2 pF of load and the first strong-inversion
+sinks, 131.5 uV with 4 pF and 380 uA branches (commit eb06531), 115.9 uV with the present design.
+
+## NMOS stack out of headroom with strong-inversion sinks
+
+Symptom: with sinks of 4/1.5 um units, ota_gain at ss_hot showed the sink 67 mV inside triode and
+A0 of 52.5 dB at vcmo and 48.7 dB at the swing ends. Cause: the sinks' Vdsat rose to 0.31 V at
+ss_hot while vbnc, from its old diode, still set the sink's Vds for a Vdsat of 0.11 V. Fix: 6/1.5 um
+units (Vdsat 0.25 V at ss_hot), a vbnc diode of 0.5/0.8 um, and vcmo raised to 9/17 of vdd, which
+gives the NMOS stack 48 mV more at 1.62 V. The ends came back to 60.0 dB, and to 61.6 dB once the
+pair carried more of the current. Run: ota_gain at ss_hot and ss_cold on working copies.
+
+## Settling at the edge of its budget with a symmetric current split
+
+Symptom: with 380 uA in both the pair and the cascode branches and 4 pF of load, settle at ss_cold
+reached 0.1 % 14.8 ns into the hold against our 15 ns. Cause: a larger load with the same pair
+current lengthens both the slew and the linear part. Fix: the pair takes 480 uA and the branches
+280 uA at the same total current, which raised gm by a fifth. The larger 5.2 pF load then settles
+in 12.5 ns. Run: settle at ss_cold (t_settle_ns) on commit eb06531 and on the present design.

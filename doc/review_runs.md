@@ -1,14 +1,14 @@
 # Review runs
 
-These two runs answer points of the design review and are not rows of the specification. They are
-run by `make review`, which calls `signoff sim` on the benches tg_sweep and ota_gain on the
-schematic. The figures below are from that command on the first cut.
+These runs answer points of the design review and are not rows of the specification. They are
+run by `make review`, which calls `signoff sim` on the benches tg_sweep, ota_gain and noise_split on
+the schematic. The figures below are from that command on commit 62fca4b.
 
 ## Switch conductance at ss_cold
 
 benches/tg_sweep.sp sweeps each switch's driven terminal from 0.45 to 1.15 V with both terminals
 at the same voltage and 1 mV across the switch, at ss_cold (1.62 V, -40 C). The bottom-plate
-switch is measured at vcmx, vdd/6 (an earlier version of the bench held it at 0.36 V and gave 325.6 ohm).
+switch is measured at vcmx, 3/17 of vdd.
 
 | Figure | Value | Budget |
 |---|---|---|
@@ -16,7 +16,7 @@ switch is measured at vcmx, vdd/6 (an earlier version of the bench held it at 0.
 | input switch, highest resistance | 34.6 ohm | |
 | input switch, change over the range (dr_in_ohm) | 16.6 ohm | at most 20 ohm (12 ohm for the next pass) |
 | flip switch, highest resistance (r_flip_max_ohm) | 130.5 ohm | at most 150 ohm |
-| bottom-plate switch at vcmx, vdd/6 = 0.27 V (r_bp_ohm) | 270.4 ohm | a few hundred ohm |
+| bottom-plate switch at vcmx, 0.29 V (r_bp_ohm) | 278.4 ohm | a few hundred ohm |
 
 The input switch's change of 16.6 ohm gives HD3 = omega Cs dR / 4 of about -64.6 dBc at
 9.0625 MHz with Cs = 2.47 pF.
@@ -29,11 +29,32 @@ sh_vcm are the real subcircuits.
 
 | Figure | ss_hot | ss_cold | Budget |
 |---|---|---|---|
-| A0 at vcmo (a0_mid_db) | 65.7 dB | 68.0 dB | at least 60 dB |
-| A0 at vcmo + 0.3 V (a0_hi_db) | 61.9 dB | 66.7 dB | at least 60 dB |
-| A0 at vcmo - 0.3 V (a0_lo_db) | 61.9 dB | 66.7 dB | at least 60 dB |
-| input gm (gm_ms) | 2.50 mS | 3.40 mS | at least 2 mS at ss_hot |
-| NMOS stack, sum of Vdsat (stack_n_mv) | 256 mV | 156 mV | at most 450 mV |
-| PMOS stack, sum of Vdsat (stack_p_mv) | 264 mV | 186 mV | at most 450 mV |
-| least Vds - Vdsat in the NMOS stack (hr_n_mv) | 118 mV | 109 mV | positive |
-| least Vds - Vdsat in the PMOS stack (hr_p_mv) | 117 mV | 80 mV | positive |
+| A0 at vcmo (a0_mid_db) | 67.2 dB | 70.9 dB | at least 60 dB |
+| A0 at vcmo + 0.3 V (a0_hi_db) | 61.6 dB | 69.3 dB | at least 60 dB |
+| A0 at vcmo - 0.3 V (a0_lo_db) | 61.6 dB | 69.3 dB | at least 60 dB |
+| input gm (gm_ms) | 5.17 mS | 7.11 mS | at least 4 mS at ss_hot |
+| NMOS stack, sum of Vdsat (stack_n_mv) | 371 mV | 228 mV | at most 450 mV |
+| PMOS stack, sum of Vdsat (stack_p_mv) | 265 mV | 187 mV | at most 450 mV |
+| least Vds - Vdsat in the NMOS stack (hr_n_mv) | 78 mV | 83 mV | positive |
+| least Vds - Vdsat in the PMOS stack (hr_p_mv) | 81 mV | 80 mV | positive |
+
+## Hold-phase noise by device group
+
+The noise_split bench is the noise deck with ngspice keeping each device's integrated noise, and
+kraalhold.noisesplit adds those up by group. It needs the schematic's device names, so it runs with
+`--schematic`. At ff_hot, where the noise row is worst:
+
+| Group | Share of the hold noise power | rms |
+|---|---|---|
+| NMOS sinks | 51.8 % | 71.0 uV |
+| input pair | 19.0 % | 43.0 uV |
+| PMOS sources | 11.2 % | 33.1 uV |
+| NMOS cascodes | 6.6 % | 25.3 uV |
+| PMOS cascodes | 6.4 % | 25.0 uV |
+| flip and core switches | 3.1 % | 17.4 uV |
+| next-stage load | 1.9 % | 13.7 uV |
+| hold phase, total (vn_hold_uv) | 100 % | 98.7 uV |
+
+The noise factor, total hold noise power over the pair's, is 5.28 (split_nef). The sampled noise
+adds 60.7 uV, for 115.9 uV in all. On the first cut (commit f8ea95c) the same split gave sinks 48 %, NMOS cascodes
+18 %, PMOS cascodes 10 %, sources 9 % and the pair 8.7 % of 241 uV.
