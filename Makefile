@@ -28,6 +28,7 @@ review:
 	signoff sim $(MAIN) tg_sweep --corner ss_cold
 	signoff sim $(MAIN) ota_gain --corner ss_hot
 	signoff sim $(MAIN) ota_gain --corner ss_cold
+	signoff sim $(MAIN) noise_split --corner ff_hot --schematic
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
