@@ -3,12 +3,12 @@
 # Device sizes as in the schematic: MOS total w, l (um) and fingers, MIM w, l
 # (um) and units
 array set size {
-    XMT     {pfet_01v8      1824  1     38}
+    XMT     {pfet_01v8      2304  1     48}
     pair    {pfet_01v8      342   0.35  19}
     sink    {nfet_01v8      114   1.5   19}
-    ncas    {nfet_01v8      228   0.75  19}
-    pcas    {pfet_01v8      912   0.75  19}
-    psrc    {pfet_01v8      912   1     19}
+    ncas    {nfet_01v8      168   0.75  14}
+    pcas    {pfet_01v8      672   0.75  14}
+    psrc    {pfet_01v8      672   1     14}
     in_n    {nfet_01v8_lvt  52    0.15  13}
     in_p    {pfet_01v8_lvt  440   0.35  88}
     tie_n   {nfet_01v8_lvt  1     0.15  1}
@@ -24,7 +24,7 @@ array set size {
     cs      {cap_mim_m3_1   10    10    12}
     cc      {cap_mim_m3_1   15.66 15.66 1}
     cr      {cap_mim_m3_1   8.51  8.51  1}
-    cl      {cap_mim_m3_1   22.35 22.35 4}
+    cl      {cap_mim_m3_1   25    25    4}
 }
 
 # Drain, gate, source and body of every device, flattened
