@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review layout layout-png
+.PHONY: run check test signoff pending review layout extract layout-png
 
 # whole circuit at the typical corner
 run:
@@ -16,7 +16,7 @@ test:
 	python3 -m pytest -q
 
 # signoff exits 1 on SIGNOFF FAIL, which fails the target
-signoff: layout
+signoff: layout extract
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -39,6 +39,15 @@ build/gds/sh_core.gds: layout/sh_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sh_core.tcl </dev/null
 	test -s $@
+
+# extraction with merged fingers, which every whole-circuit bench simulates
+extract: build/extracted/sh_core.spice
+
+build/extracted/sh_core.spice: build/gds/sh_core.gds layout/extract.tcl scripts/fingers.py
+	rm -f $@ build/extracted/sh_core.magic.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+	grep -q '^.subckt sh_core ' build/extracted/sh_core.magic.spice
+	python3 scripts/fingers.py build/extracted/sh_core.magic.spice $@
 
 # picture of the drawn core for the docs
 layout-png: build/gds/sh_core.gds
