@@ -5,7 +5,9 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. Each row names the test or run that
+reading of the plan and are entered here because they held. The last group (N1 to N5) came from
+measurements on the first cut and on the drawn core, and kept the plan's blocks while moving its
+budgets, which the plan allows. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
 
@@ -37,7 +39,8 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
    * - R3
      - A 150 V/us slew target costs 2.7 mW of OTA current and buys no settling time.
      - would break power
-     - Slew at least 85 V/us at ss_hot, OTA at 2.0 mW.
+     - Slew at least 85 V/us at ss_hot, OTA at 2.0 mW. The noise redesign (N1) later raised the
+       OTA to 2.7 mW within the 3.3 mW budget.
      - settle and power rows
    * - R4
      - With the bias current fixed, Vdsat grows from -40 C to 125 C, so headroom binds at
@@ -49,8 +52,8 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - The current sources run at gm/Id near 8 to 15, so the noise factor is 2.3 to 3 or more,
        and sampled noise is 2kT/(beta Cs).
      - eats the noise margin
-     - Cs 2.5 pF. The OTA noise factor came out at about 4.7, so the row is open.
-     - noise row (pending)
+     - Cs 2.5 pF. The OTA noise factor came out far higher on the first cut, and N1 fixed it.
+     - noise row
    * - R6
      - A switched-capacitor CMFB needs 30 to 40 periods from an arbitrary start.
      - can block thd, corrupts func and settle
@@ -104,7 +107,9 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
    * - V7
      - The input pair may not fit the 0.28 pF summing-node budget at gm/Id of 15.
      - low
-     - Pair at 260 uA a side, 96/0.25 um, 0.12 pF of gate load at ss_hot.
+     - Pair at 260 uA a side, 96/0.25 um, 0.12 pF of gate load at ss_hot on the first cut. The
+       noise redesign took it to 342/0.35 um at 480 uA, since a lower noise factor was worth
+       more than beta.
      - stab row (beta enters the loop gain)
    * - S1
      - Input switch wells tied to the input forward-bias their junctions to the held plate when
@@ -120,3 +125,47 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - clk high samples and clk low holds. The next stage closes on p2ao and samples on its
        falling edge, which comes before p2 falls.
      - every transient bench drives its load from the pins
+   * - N1
+     - Hold-phase noise at ff_hot on the first cut, split by device from .noise: NMOS sinks 48 %,
+       NMOS cascodes 18 %, PMOS cascodes 10 %, PMOS sources 9 %, input pair 8.7 % of 241 uV.
+       Sinks and sources at 0.3 V of overdrive with a 1.5 times load gave 184 uV in all, while
+       150 uV needed the hold part cut 3.2 times in power.
+     - blocked the noise row
+     - Sinks in strong inversion, the pair at 480 uA against 280 uA in the cascode branches,
+       and 5.2 pF of MIM hold load a side. The noise factor fell from 11.5 to 5.3, and the hold
+       part at ff_hot from 241 to 98.7 uV on the schematic.
+     - noise row at every corner, ``make review`` (noise_split at ff_hot), doc/crossings.md
+   * - N2
+     - THD at ss_cold is all HD3 and is set while sampling: the charge on Cs at the fall of p1a
+       already holds it, and the hold phase adds HD3 near -98 dBc. The input switch's
+       capacitance and resistance swing over the range (0.44 to 1.30 pF, 19.6 to 34.4 ohm) and
+       the 50 ohm source alone gives -66 dBc at the pins.
+     - margin of the thd row
+     - None in this design. A switch twice as wide gains 1 dB and wider flip switches gain
+       nothing. The bootstrapped input switch that the specification names as a follow-on is
+       the fix.
+     - thd row on the extracted core
+   * - N3
+     - The settle figure err_pct is the drift between a normal hold and a hold stretched by
+       175 ns, not a residue against the ideal value, so it says little about how fast the
+       loop settles.
+     - low
+     - settle also prints t_settle_ns, the time from the start of the hold to within 0.1 % of
+       the stretched hold's value, against our own budget of 15 ns at ss_cold.
+     - settle bench (t_settle_ns)
+   * - N4
+     - kraalhold.stab broke the common-mode loop by editing the ota_fc instance inside
+       sh_core's subcircuit, which the flat extracted netlist does not have.
+     - blocked stability on the extracted core
+     - The break finds the control input in either form of the core: the amplifier's instance
+       in the schematic, or the transistors whose gate is on vcmfb in the extracted netlist.
+     - tests/test_stab.py, stab row on the extracted core
+   * - N5
+     - Magic's extraction writes one device a finger (542 devices in the core), which made a
+       thd run at ss_cold take 11.5 minutes against 2.5 on the schematic, far outside CI's
+       30 minutes for the whole set.
+     - blocked CI
+     - make extract merges parallel fingers and writes each device back as w and nf, so each
+       device keeps one mismatch draw over its whole area. signoff checks that netlist against
+       the schematic and Magic's capacitance. The same thd run takes 3.3 minutes.
+     - signoff/sh_core.toml (lvs, pex), tests/test_fingers.py

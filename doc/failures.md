@@ -116,3 +116,22 @@ reached 0.1 % 14.8 ns into the hold against our 15 ns. Cause: a larger load with
 current lengthens both the slew and the linear part. Fix: the pair takes 480 uA and the branches
 280 uA at the same total current, which raised gm by a fifth. The larger 5.2 pF load then settles
 in 12.5 ns. Run: settle at ss_cold (t_settle_ns) on commit eb06531 and on the present design.
+
+## Extracted core too slow for CI
+
+Symptom: with signoff's own extraction of the drawn core, thd at ss_cold took 11.5 minutes against
+2.5 minutes on the schematic, and one func corner about 6 minutes, which put the whole run far
+past CI's 30 minutes. Cause: Magic writes one device a finger, 542 transistors in the core where
+the schematic has 50. Fix: make extract runs Magic on the flattened core with parallel fingers
+merged and scripts/fingers.py writes each merged device as one w and nf, 111 devices with the same
+capacitors. signoff checks that netlist against the schematic. thd at ss_cold now takes 3.3
+minutes and the sh_core configuration 4 minutes in place of 24. Run: thd at ss_cold with each
+netlist, signoff run signoff/sh_core.toml before and after.
+
+## Isolated p-wells apart from their taps in a hierarchical extraction
+
+Symptom: the first merged extraction did not match the schematic: the input switches' lvt NMOS
+bodies came out as nets of their own (xsip_mn_0/vsubs and five more). Cause: extracted cell by
+cell, the substrate of each generator cell inside the deep n-well is a separate node from the
+p-well taps in the parent. Fix: layout/extract.tcl flattens the core before extracting. Run:
+signoff sim thd at ss_cold, which refused the netlist.
