@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review
+.PHONY: run check test signoff pending review crossings
 
 # whole circuit at the typical corner
 run:
@@ -28,3 +28,26 @@ review:
 	signoff sim $(MAIN) tg_sweep --corner ss_cold
 	signoff sim $(MAIN) ota_gain --corner ss_hot
 	signoff sim $(MAIN) ota_gain --corner ss_cold
+
+# Crossings of the ranges, outside CI. Every bench runs at every crossing even after a failure,
+# and the target fails at the end if any run did. Logs go to build/crossings/BENCH.CORNER.log.
+CROSSINGS_CONFIG := review/crossings.toml
+CROSSINGS := ff_lv_hot ss_lowrc_hot ss_lowrc_cold ff_highrc_cold tt_lv tt_hv
+CROSSING_BENCHES := func startup settle stab holdiso noise thd
+
+crossings:
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench at $$corner"; \
+	    echo "commit $$(git rev-parse HEAD)" > $$log; \
+	    echo "command signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner" >> $$log; \
+	    start=$$(date +%s); \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner >> $$log 2>&1; status=$$?; \
+	    echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $$log; \
+	    tail -n +3 $$log; \
+	    if [ $$status -ne 0 ]; then failed="$$failed $$bench@$$corner"; fi; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
