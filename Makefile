@@ -30,7 +30,8 @@ review:
 	signoff sim $(MAIN) ota_gain --corner ss_cold
 
 # Crossings of the ranges, outside CI. Every bench runs at every crossing even after a failure,
-# and the target fails at the end if any run did. Logs go to build/crossings/BENCH.CORNER.log.
+# and the target fails at the end if any run did: signoff sim exits 1 on a missed row as well as
+# on a run that breaks, so the list gives each exit code. Logs go to build/crossings/BENCH.CORNER.log.
 CROSSINGS_CONFIG := review/crossings.toml
 CROSSINGS := ff_lv_hot ss_lowrc_hot ss_lowrc_cold ff_highrc_cold tt_lv tt_hv
 CROSSING_BENCHES := func startup settle stab holdiso noise thd
@@ -47,7 +48,7 @@ crossings:
 	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner >> $$log 2>&1; status=$$?; \
 	    echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $$log; \
 	    tail -n +3 $$log; \
-	    if [ $$status -ne 0 ]; then failed="$$failed $$bench@$$corner"; fi; \
+	    if [ $$status -ne 0 ]; then failed="$$failed $$bench@$$corner:$$status"; fi; \
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
