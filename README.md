@@ -61,6 +61,8 @@ make check    # the tests: pytest, then signoff run on every configuration, then
 `.ci/run` installs the Python packages and calls `make check`. `make review` repeats the two
 review runs (switch conductance at ss_cold, OTA gain over the swing at both slow corners), whose
 results are kept in doc/review_runs.md.
+`make crossings` runs seven benches at the six crossings of review/crossings.toml, outside CI, and
+doc/crossings.md keeps the figures.
 
 The project needs these tools, which come with the machine image: ngspice 45, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges every row at every
