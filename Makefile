@@ -28,6 +28,7 @@ review:
 	signoff sim $(MAIN) tg_sweep --corner ss_cold
 	signoff sim $(MAIN) ota_gain --corner ss_hot
 	signoff sim $(MAIN) ota_gain --corner ss_cold
+	signoff sim $(MAIN) noise_split --corner ff_hot --schematic
 
 # Crossings of the ranges, outside CI. Every bench runs at every crossing even after a failure,
 # and the target fails at the end if any run did: signoff sim exits 1 on a missed row as well as
