@@ -17,21 +17,105 @@ nothing else, so every bench, cell and limit is the one the sign-off uses.
 
 `make crossings` runs `signoff sim review/crossings.toml BENCH --corner NAME` for the benches func,
 startup, settle, stab, holdiso, noise and thd at each crossing, one at a time. It goes on past a
-failed run and exits non-zero at the end if any run did. signoff sim also exits 1 when a row is
-missed, so the noise row alone makes the target fail today. Each run's log, with the commit it ran
-on and its time, is kept in build/crossings/.
+failed run and exits non-zero at the end if any run did, listing each failed run with its exit
+code. signoff sim also exits 1 when a row is missed, so a missed row counts as a failed run. Each
+run's log, with the commit it ran on and its time, is kept in build/crossings/.
 
 ## Results
 
 Every figure below was printed by `signoff sim review/crossings.toml BENCH --corner NAME`, called by
-`make crossings`, on the schematic at commit a06a7d5 (ip/ and benches/ as at f8ea95c). The verdict
-is signoff's, against the row's limit in signoff/kraal_hold.limits.toml or, for hold_isolation,
-the project's own row in signoff/kraal_hold.toml. With `--corner`, signoff judges each row at the
-named crossing even where the row itself names fewer corners (function_tt, hold_isolation).
+`make crossings`, on the schematic at commit 542473a (ip/ and benches/ as at 4359838, the OTA
+redesign for the noise row). The verdict is signoff's, against the row's limit in
+signoff/kraal_hold.limits.toml or, for hold_isolation, the project's own row in
+signoff/kraal_hold.toml. With `--corner`, signoff judges each row at the named crossing even where
+the row itself names fewer corners (function_tt, whose figure is the function row's, and
+hold_isolation). All 42 runs exited 0.
 
 | Row (bench) | Limit | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
 |---|---|---|---|---|---|---|---|
-| function, function_tt (func) | at most 6 mV | 0.964 met | 0.422 met | 0.295 met | 0.308 met | 0.345 met | 0.288 met |
+| function, function_tt (func) | at most 6 mV | 0.942 met | 0.492 met | 0.294 met | 0.323 met | 0.386 met | 0.297 met |
+| thd (thd) | at most -56 dBc | -78.82 met | -72.81 met | -61.03 met | -89.65 met | -70.20 met | -85.96 met |
+| settling (settle) | at most 0.1 % | 0.0093 met | 0.0050 met | 0.0020 met | 0.0036 met | 0.0052 met | 0.0029 met |
+| phase_margin (stab) | at least 60 deg | 82.8 met | 81.7 met | 80.4 met | 82.3 met | 82.2 met | 82.2 met |
+| cm_phase_margin (stab) | at least 45 deg | 87.0 met | 85.9 met | 82.2 met | 86.5 met | 85.1 met | 86.4 met |
+| noise (noise) | at most 150 uV | 110.0 met | 120.8 met | 93.7 met | 76.4 met | 96.8 met | 94.5 met |
+| startup (startup) | at most 5 us | 1.025 met | 1.275 met | 1.825 met | 1.525 met | 1.275 met | 1.325 met |
+| hold_isolation (holdiso) | at most 0.3 mV | 0.018 met | 0.0001 met | 0.0001 met | 0.0007 met | 0 met | 0.0001 met |
+
+The worst case of each row:
+
+| Row | Worst figure | Crossing | Margin to the limit |
+|---|---|---|---|
+| function | 0.942 mV | ff_lv_hot | 5.06 mV |
+| thd | -61.03 dBc | ss_lowrc_cold | 5.0 dB |
+| settling | 0.0093 % | ff_lv_hot | 0.091 % |
+| phase_margin | 80.4 deg | ss_lowrc_cold | 20.4 deg |
+| cm_phase_margin | 82.2 deg | ss_lowrc_cold | 37.2 deg |
+| noise | 120.8 uV | ss_lowrc_hot | 29.2 uV |
+| startup | 1.825 us | ss_lowrc_cold | 3.2 us |
+| hold_isolation | 0.018 mV | ff_lv_hot | 0.282 mV |
+
+Figures that no row bounds, from the same runs:
+
+| Figure (bench) | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
+|---|---|---|---|---|---|---|
+| vn_hold_uv (noise) | 93.6 | 104.1 | 81.4 | 65.4 | 83.0 | 80.7 |
+| vn_sampled_uv (noise) | 57.8 | 61.3 | 46.3 | 39.5 | 49.8 | 49.2 |
+| t_settle_ns, to 0.1 % (settle) | 16.46 | 14.53 | 12.27 | 9.11 | 12.69 | 10.98 |
+| ugb_mhz, hold loop (stab) | 72.5 | 79.2 | 108.7 | 98.2 | 87.1 | 90.0 |
+| loop_gain_1khz_db (stab) | 59.7 | 64.7 | 68.2 | 66.7 | 65.9 | 67.3 |
+| cm_drift_mv, largest of the transient benches | 1.10 | 1.14 | 1.93 | 0.45 | 0.37 | 0.49 |
+
+## Run times
+
+Seconds for one run on one thread, while one other run of ours and other work shared the machine:
+
+| Bench | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
+|---|---|---|---|---|---|---|
+| func | 103 | 90 | 107 | 141 | 90 | 100 |
+| startup | 264 | 246 | 262 | 293 | 239 | 258 |
+| settle | 187 | 163 | 203 | 211 | 178 | 200 |
+| stab | 69 | 63 | 67 | 81 | 67 | 79 |
+| holdiso | 66 | 66 | 70 | 73 | 76 | 75 |
+| noise | 65 | 65 | 67 | 68 | 69 | 73 |
+| thd | 151 | 165 | 180 | 181 | 180 | 171 |
+
+Every bench of the list runs the whole circuit, so each of sh_core, sh_flip, sh_clkgen, sh_bias and
+sh_vcm is exercised by all seven, and none of them runs a block alone. noise, stab and holdiso are
+the shortest, at 63 to 81 s, and are within a few seconds of each other. stab simulates a copy of
+sh_core whose common-mode control net is split to break the loop, so noise and holdiso are the
+shortest that run every block as drawn. Of the two that cover every block by its function, func
+(90 to 141 s) is the shorter and startup (239 to 293 s) the longer.
+
+## What the crossings show
+
+Every block keeps working at every crossing, and every row is met at all six. The circuit samples
+and holds, starts within 1.9 us of the end of the supply ramp and settles far inside its
+half-period.
+
+Fast devices at low supply and 125 C (ff_lv_hot) give the hold loop its lowest unity-gain frequency
+(72.5 MHz) and gain at 1 kHz (59.7 dB) of the six crossings. The held value reaches 0.1 % 16.46 ns into the hold, which is past our own 15 ns
+budget for settling (a budget set at ss_cold, not a row), while the row's error at the end of the
+half-period is 0.0093 %, a tenth of the limit. The same crossing gives the largest function error
+(0.942 mV) and hold_isolation figure (0.018 mV, up from 0.0002 mV on the earlier design).
+
+THD has the least margin of the rows. At ss_lowrc_cold it is -61.03 dBc, 5.0 dB inside the limit
+but 1.0 dB short of our own budget of -62 dBc for the worst corner. Slow devices at low supply set it,
+and at the two 1.98 V crossings it is -85.96 and -89.65 dBc.
+
+Noise is met everywhere on this design, with the worst at ss_lowrc_hot (120.8 uV), where hot
+devices and low capacitors raise both the hold and the sampled parts. That is inside our own
+budget of 135 uV on the schematic, which leaves 14 uV for the drawn core.
+
+## Earlier pass
+
+The first pass ran on commit a06a7d5 (ip/ and benches/ as at f8ea95c), before the OTA redesign,
+with the same command and targets. It is kept because the noise row changes from missed to met.
+Every other row was met there too.
+
+| Row (bench) | Limit | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
+|---|---|---|---|---|---|---|---|
+| function (func) | at most 6 mV | 0.964 met | 0.422 met | 0.295 met | 0.308 met | 0.345 met | 0.288 met |
 | thd (thd) | at most -56 dBc | -79.38 met | -72.90 met | -61.07 met | -91.28 met | -70.02 met | -87.35 met |
 | settling (settle) | at most 0.1 % | 0.00055 met | 0.00062 met | 0.00085 met | 0.00045 met | 0.000083 met | 0.00023 met |
 | phase_margin (stab) | at least 60 deg | 77.3 met | 77.2 met | 76.0 met | 75.6 met | 78.3 met | 76.0 met |
@@ -40,62 +124,7 @@ named crossing even where the row itself names fewer corners (function_tt, hold_
 | startup (startup) | at most 5 us | 1.475 met | 1.475 met | 1.675 met | 1.425 met | 1.575 met | 1.325 met |
 | hold_isolation (holdiso) | at most 0.3 mV | 0.0002 met | 0.0009 met | 0.0001 met | 0 met | 0.0003 met | 0.0001 met |
 
-The worst case of each row:
-
-| Row | Worst figure | Crossing | Margin |
-|---|---|---|---|
-| function | 0.964 mV | ff_lv_hot | 5.0 mV |
-| thd | -61.07 dBc | ss_lowrc_cold | 5.1 dB |
-| settling | 0.00085 % | ss_lowrc_cold | 0.099 % |
-| phase_margin | 75.6 deg | ff_highrc_cold | 15.6 deg |
-| cm_phase_margin | 71.7 deg | ff_highrc_cold | 26.7 deg |
-| noise | 261.5 uV | ss_lowrc_hot | missed by 111.5 uV |
-| startup | 1.675 us | ss_lowrc_cold | 3.3 us |
-| hold_isolation | 0.0009 mV | ss_lowrc_hot | 0.299 mV |
-
-Noise splits into the hold-phase .noise and the sampled kT/C as the bench prints them:
-
-| Figure | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
-|---|---|---|---|---|---|---|
-| vn_hold_uv | 238.9 | 253.4 | 203.5 | 166.3 | 210.9 | 200.5 |
-| vn_sampled_uv | 60.5 | 64.5 | 48.4 | 41.0 | 52.1 | 51.4 |
-
-## Run times
-
-Seconds for one run on one thread, while one other run of ours and other work shared the machine:
-
-| Bench | ff_lv_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_cold | tt_lv | tt_hv |
-|---|---|---|---|---|---|---|
-| func | 101 | 105 | 94 | 110 | 94 | 96 |
-| startup | 250 | 232 | 301 | 265 | 235 | 265 |
-| settle | 174 | 168 | 199 | 193 | 175 | 194 |
-| stab | 69 | 64 | 71 | 72 | 65 | 74 |
-| holdiso | 64 | 61 | 73 | 74 | 70 | 71 |
-| noise | 71 | 70 | 75 | 89 | 68 | 68 |
-| thd | 174 | 157 | 176 | 177 | 164 | 179 |
-
-Every bench of the list runs the whole circuit, so each of sh_core, sh_flip, sh_clkgen, sh_bias and
-sh_vcm is exercised by all seven. None of them runs a block alone. The shortest that runs every
-block as drawn is holdiso, at 61 to 74 s. stab is as short, but it simulates a copy of sh_core whose
-common-mode control net is split to break the loop. Of the two that the crossings must cover, func
-(94 to 110 s) is the shorter and startup (232 to 301 s) the longer.
-
-## What the crossings show
-
-Every block keeps working at every crossing. The circuit samples and holds, starts within 1.7 us
-and settles far inside its half-period. Every row but noise is met at all six crossings.
-
-Noise is missed at all six, from 171.3 uV at ff_highrc_cold to 261.5 uV at ss_lowrc_hot, against
-150 uV. This is the miss already listed for the five corners, and the hold-phase part carries it
-everywhere. The hot crossings are worst, and low capacitors add to the sampled part, so
-ss_lowrc_hot is worse than ff_hot's 249 uV in the whole run on the schematic (full3).
-
-THD has the least margin of the rows that are met. At ss_lowrc_cold it is -61.07 dBc, 5.1 dB
-inside the limit and 1.4 dB better than the -59.7 dBc of ss_cold in full3. Slow devices at low
-supply set it, and low passives change it little. At the two 1.98 V crossings it is -87.35 and
--91.28 dBc.
-
-The output common mode moves more at the hot, low-supply crossings than elsewhere. The cm_drift_mv
-figure, which no row bounds, reaches 7.2 mV in thd, 6.2 mV in func and 5.4 mV in settle at
-ss_lowrc_hot, and 2.9 to 3.9 mV in the same benches at ff_lv_hot. It stays at or below 2.8 mV at
-the other crossings.
+On that design noise was missed at all six crossings, worst 261.5 uV at ss_lowrc_hot (hold
+253.4 uV, sampled 64.5 uV). On the present design the end-of-hold error is 2 to 60 times larger
+than it was, but stays far inside the limit, and the output common mode, which moved by
+up to 7.2 mV in thd at ss_lowrc_hot, now moves by at most 1.9 mV.
