@@ -90,18 +90,19 @@ shortest that run every block as drawn. Of the two that cover every block by its
 ## What the crossings show
 
 Every block keeps working at every crossing, and every row is met at all six. The circuit samples
-and holds, starts within 1.9 us of the end of the supply ramp and settles far inside its
-half-period.
+and holds, starts within 1.9 us of the end of the supply ramp, and its error at the end of the
+hold is at most a tenth of the settling limit.
 
-Fast devices at low supply and 125 C (ff_lv_hot) give the hold loop its lowest unity-gain frequency
-(72.5 MHz) and gain at 1 kHz (59.7 dB) of the six crossings. The held value reaches 0.1 % 16.46 ns into the hold, which is past our own 15 ns
-budget for settling (a budget set at ss_cold, not a row), while the row's error at the end of the
-half-period is 0.0093 %, a tenth of the limit. The same crossing gives the largest function error
-(0.942 mV) and hold_isolation figure (0.018 mV, up from 0.0002 mV on the earlier design).
+Fast devices at low supply and 125 C (ff_lv_hot) give the hold loop its lowest unity-gain
+frequency (72.5 MHz) and gain at 1 kHz (59.7 dB) of the six crossings. The held value reaches
+0.1 % 16.46 ns into the hold, past our own 15 ns budget for settling (a budget set at ss_cold,
+not a row), while the row's error at the end of the half-period is 0.0093 %. The same crossing
+gives the largest function error (0.942 mV) and hold_isolation figure (0.018 mV, up from 0.0002 mV
+on the earlier design).
 
 THD has the least margin of the rows. At ss_lowrc_cold it is -61.03 dBc, 5.0 dB inside the limit
-but 1.0 dB short of our own budget of -62 dBc for the worst corner. Slow devices at low supply set it,
-and at the two 1.98 V crossings it is -85.96 and -89.65 dBc.
+but 1.0 dB short of our own budget of -62 dBc for the worst corner. Slow devices at low supply
+set it, and at the two 1.98 V crossings it is -85.96 and -89.65 dBc.
 
 Noise is met everywhere on this design, with the worst at ss_lowrc_hot (120.8 uV), where hot
 devices and low capacitors raise both the hold and the sampled parts. That is inside our own
