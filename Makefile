@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review layout extract layout-png
+.PHONY: run check test signoff pending review layout extract layout-png crossings
 
 # whole circuit at the typical corner
 run:
@@ -52,3 +52,27 @@ build/extracted/sh_core.spice: build/gds/sh_core.gds layout/extract.tcl scripts/
 # picture of the drawn core for the docs
 layout-png: build/gds/sh_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py
+
+# Crossings of the ranges, outside CI. Every bench runs at every crossing even after a failure,
+# and the target fails at the end if any run did: signoff sim exits 1 on a missed row as well as
+# on a run that breaks, so the list gives each exit code. Logs go to build/crossings/BENCH.CORNER.log.
+CROSSINGS_CONFIG := review/crossings.toml
+CROSSINGS := ff_lv_hot ss_lowrc_hot ss_lowrc_cold ff_highrc_cold tt_lv tt_hv
+CROSSING_BENCHES := func startup settle stab holdiso noise thd
+
+crossings:
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench at $$corner"; \
+	    echo "commit $$(git rev-parse HEAD)" > $$log; \
+	    echo "command signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner" >> $$log; \
+	    start=$$(date +%s); \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner >> $$log 2>&1; status=$$?; \
+	    echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $$log; \
+	    tail -n +3 $$log; \
+	    if [ $$status -ne 0 ]; then failed="$$failed $$bench@$$corner:$$status"; fi; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
