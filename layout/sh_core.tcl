@@ -470,8 +470,8 @@ foreach d $dnwells {
     rect pwell $x0 $y0 $x1 $y1
     box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     sky130::deep_nwell_draw
-    # ring tap to vdd through its right side
-    set rx [expr {$x1 + 0.43}]
+    # Ring tap to vdd on the ring's own li, which the generator draws 0.03 um outside the box.
+    set rx [expr {$x1 + 0.03}]
     set ry [expr {$y0 + 0.6}]
     rect mcon [expr {$rx - 0.085}] [expr {$ry - 0.3}] [expr {$rx + 0.085}] [expr {$ry + 0.3}]
     rect metal1 [expr {$rx - 0.145}] [expr {$ry - 0.36}] [expr {$rx + 0.145}] [expr {$ry + 0.36}]
