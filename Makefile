@@ -7,7 +7,7 @@ TT_BENCHES := func thd settle stab power noise startup
 .PHONY: run check test signoff pending review layout extract layout-png crossings
 
 # whole circuit at the typical corner
-run:
+run: layout extract
 	@for bench in $(TT_BENCHES); do signoff sim $(MAIN) $$bench --corner tt || exit 1; done
 
 check: test signoff pending

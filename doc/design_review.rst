@@ -5,7 +5,7 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. The last group (N1 to N5) came from
+reading of the plan and are entered here because they held. The last group (N1 to N6) came from
 measurements on the first cut and on the drawn core, and kept the plan's blocks while moving its
 budgets, which the plan allows. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
@@ -91,7 +91,9 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        hold noise.
      - medium
      - Measured instead of assumed. The stab row carries the margin at every corner.
-     - stab row (schematic, run full3: 76.9 deg at tt, 72.5 deg worst at ff_cold)
+     - stab row (schematic, run full3: 76.9 deg at tt, 72.5 deg worst at ff_cold; with the
+       5.2 pF hold load on the extracted core, run full5: 81.0 deg at tt, 80.1 deg worst at
+       ff_cold)
    * - V5
      - The offset row names no corner, so 30 samples at tt alone may not be the worst.
      - low
@@ -169,3 +171,11 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        device keeps one mismatch draw over its whole area. signoff checks that netlist against
        the schematic and Magic's capacitance. The same thd run takes 3.3 minutes.
      - signoff/sh_core.toml (lvs, pex), tests/test_fingers.py
+   * - N6
+     - The deep n-well rings of the input switches were drawn with their tap off the ring, so the
+       extracted rings floated. The transient benches ran, but the hold operating point of stab
+       and noise was singular on the extracted core. LVS cannot see it, since the rings are no
+       device's terminal in the schematic.
+     - blocked stability and noise on the extracted core
+     - The tap sits on the ring's own local interconnect, tied to vdd.
+     - stab and noise rows on the extracted core at every corner

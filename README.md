@@ -24,51 +24,83 @@ feedback, bias, references and the non-overlapping clock generator.
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```
 
+The drawn core, 309.7 by 473.5 um, with the two Cs arrays and the hold load on the right
+(doc/layout.md):
+
+![sh_core layout](doc/sh_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic (the whole-circuit configuration does not simulate
-the drawn core yet), from run full3: one
-`signoff run signoff/kraal_hold.toml` on the whole circuit at the five corners of the
-specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). The worst
-corner is named. signoff ended that run with SIGNOFF OPEN: the circuit is not signed off.
+Every figure below comes from run full5: one `signoff run signoff/kraal_hold.toml` on a clean clone
+of commit b4659aa, after `make layout extract`, at the five corners of the specification (tt; ss
+at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). In that run sh_core is its drawn
+layout, extracted with its wiring capacitance (doc/layout.md), and the other four blocks
+(sh_flip, sh_clkgen, sh_bias, sh_vcm), which have no layout, are their schematics. signoff's
+table words each row "met on the schematic" because of those four; the run's deck holds sh_core
+as the extraction, and its function figures equal those of the sh_core configuration, which
+simulates the same netlist. The worst corner is named.
+
+signoff ended run full5 with SIGNOFF FAIL, for two items: model_gain_error, which has no bench
+yet and stands in signoff/pending, and the pending row of the noise row, which nothing failed
+under any more and which has since been removed. With that row gone the only failing item is on
+the pending list, so the configuration ends SIGNOFF OPEN, as CI shows: the circuit is not signed
+off.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.31 mV | tt | schematic, full3 | met |
-| function, the same at every corner | at most 6 mV | 0.92 mV | ff_hot | schematic, full3 | met |
-| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -59.7 dBc (tt -78.6) | ss_cold | schematic, full3 | met on the schematic; the row asks for the extracted core, which is pending |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.00062 % | ss_cold | schematic, full3 | met on the schematic; extracted core pending |
-| phase_margin, hold-phase differential loop | at least 60 deg | 72.5 deg (tt 76.9) | ff_cold | schematic, full3 | met |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 70.4 deg | ss_cold | schematic, full3 | met |
-| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.61 mV | tt | schematic, full3 | met |
-| power, bias reference included | at most 4 mW | 2.24 mW | tt | schematic, full3 | met |
-| noise, differential output rms, hold .noise plus sampled kT/C | at most 150 uV | 249 uV | ff_hot | schematic, full3 | **missed**, in signoff/pending |
-| startup, supply ramp to first good held sample | at most 5 us | 1.83 us | ss_cold | schematic, full3 | met |
+| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.644 mV | tt | extracted core, full5 | met |
+| function, the same at every corner | at most 6 mV | 1.149 mV | ff_hot | extracted core, full5 | met |
+| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.54 dBc (tt -77.3) | ss_cold | extracted core, full5 | met |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0161 % | ff_hot | extracted core, full5 | met |
+| phase_margin, hold-phase differential loop | at least 60 deg | 80.1 deg | ff_cold | extracted core, full5 | met |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 84.8 deg | ss_cold | extracted core, full5 | met |
+| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.25 mV (schematic: 1.21 mV, commit b4659aa) | tt | extracted core, full5 | met |
+| power, bias reference included | at most 4 mW | 3.19 mW | tt | extracted core, full5 | met |
+| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 112.4 uV (tt 92.8) | ff_hot | extracted core, full5 | met |
+| startup, supply ramp to first good held sample | at most 5 us | 2.43 us | ss_cold | extracted core, full5 | met |
 | model_gain_error, model against transistors | at most 0.05 pp | none | none | none | **not measured**: no model yet, in signoff/pending |
 | sfdr_model (stretch) | at least 66 dBc | none | none | none | not measured: no model yet |
-| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0001 mV | ff_hot | schematic, full3 | met |
+| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0022 mV | ff_hot | extracted core, full5 | met |
 
-Review runs that are not rows, kept in doc/review_runs.md: input switch dR 16.6 ohm over
-0.45 to 1.15 V at ss_cold; OTA open-loop gain 65.7 dB at vcmo and 61.9 dB at vcmo +- 0.3 V at
-ss_hot, 68.0 and 66.7 dB at ss_cold.
+The specification asks for offset on the schematic; the configuration simulates the extracted
+core for every row, and the schematic's figure, from
+`signoff sim signoff/kraal_hold.toml offset --corner tt --schematic` (30 samples, the same seeds),
+is given beside it. The noise figure is an estimate: ngspice has no periodic noise analysis, so
+the bench adds the hold phase's .noise to the sampled kT/C noise from a .noise of the sampling
+phase.
+
+The drawn core, `signoff run signoff/sh_core.toml` on the same commit: SIGNOFF PASS, with no DRC
+violation (Magic and KLayout), LVS matching 85 devices and 20 ports, 7,298 fF of wiring, an area
+of 146,622 um2 against a goal of 150,000 um2, function_drawn 1.149 mV at ff_hot, and the planted
+layout fault caught by LVS.
+
+Review runs that are not rows, kept in doc/review_runs.md (schematic, commit 62fca4b): input
+switch dR 16.6 ohm over 0.45 to 1.15 V at ss_cold; OTA open-loop gain 67.2 dB at vcmo and 61.6 dB
+at vcmo +- 0.3 V at ss_hot, 70.9 and 69.3 dB at ss_cold; hold noise at ff_hot by group, with the
+NMOS sinks 51.8 % and the input pair 19.0 % of 98.7 uV and a noise factor of 5.28. The crossings
+of the ranges (doc/crossings.md) meet every row on the schematic at all six, and on the extracted
+core at the three where noise, THD and settling come closest.
 
 ## Commands
 
 ```
-make run      # the whole circuit at tt, every bench, printing its figures
-make check    # the tests: pytest, then signoff run on every configuration, then signoff/pending
+make run      # set up and run the main job: the whole circuit at tt, every bench, printing its figures
+make check    # the tests: pytest, then make layout extract and signoff run on every configuration, then signoff/pending
 ```
 
-`.ci/run` installs the Python packages and calls `make check`. `make review` repeats the two
-review runs (switch conductance at ss_cold, OTA gain over the swing at both slow corners), whose
-results are kept in doc/review_runs.md.
-`make crossings` runs seven benches at the six crossings of review/crossings.toml, outside CI, and
-doc/crossings.md keeps the figures.
+`.ci/run` installs the Python packages and calls `make check`. `make layout` draws sh_core into
+build/gds/sh_core.gds with Magic, `make extract` extracts it with its fingers merged into
+build/extracted/sh_core.spice, which every whole-circuit bench simulates, and `make layout-png`
+redraws doc/sh_core_layout.png. `make run` and `make check` build the layout and its extraction
+first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
+swing at both slow corners, the noise split at ff_hot), whose results are kept in
+doc/review_runs.md. `make crossings` runs seven benches at the six crossings of
+review/crossings.toml, outside CI, and doc/crossings.md keeps the figures.
 
-The project needs these tools, which come with the machine image: ngspice 45, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges every row at every
-corner and ends with one line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in signoff/pending, which CI prints.
+The project needs these tools, which come with the machine image: ngspice 45, Magic, Netgen,
+KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff
+judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
 
 ## Pins
 
@@ -89,8 +121,8 @@ failing item stands in signoff/pending, which CI prints.
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
 | kraalhold/ | the THD and loop-gain measurements, with their tests in tests/ |
-| layout/ | the Magic script that draws sh_core (`make layout`, see doc/layout.md) |
-| scripts/ | the script that renders the layout picture (`make layout-png`) |
+| layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
+| scripts/ | the finger merge of the extraction and the script that renders the layout picture |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | architecture, layout, design review, failures, review runs |
+| doc/ | architecture, layout, design review, failures, review runs, crossings |

@@ -108,6 +108,25 @@ Noise is met everywhere on this design, with the worst at ss_lowrc_hot (120.8 uV
 devices and low capacitors raise both the hold and the sampled parts. That is inside our own
 budget of 135 uV on the schematic, which leaves 14 uV for the drawn core.
 
+## The extracted core at the three tightest crossings
+
+The table above is from the schematic. Since signoff/kraal_hold.toml now simulates the extracted
+core, the crossing that came closest to each of three rows was run again with
+`signoff sim review/crossings.toml BENCH --corner NAME` on commit b4659aa with the extracted core
+(`make layout extract` first), once each; the other crossings were not rerun on it.
+
+| Row (bench) | Limit | Crossing | Schematic | Extracted core | Other figures, extracted core |
+|---|---|---|---|---|---|
+| noise (noise) | at most 150 uV | ss_lowrc_hot | 120.8 met | 117.1 met | vn_hold_uv 101.6, vn_sampled_uv 58.3 |
+| thd (thd) | at most -56 dBc | ss_lowrc_cold | -61.03 met | -60.29 met | HD3 the worst harmonic, sfdr 60.5 dBc |
+| settling (settle) | at most 0.1 % | ff_lv_hot | 0.0093 met | 0.0177 met | t_settle_ns 17.38 |
+
+On the drawn core the held value at ff_lv_hot reaches 0.1 % 17.4 ns into the hold, 0.9 ns later
+than on the schematic and past our own 15 ns budget, which is set at ss_cold and is no row; the
+end-of-hold error stays 5.6 times inside the limit. THD at ss_lowrc_cold loses 0.7 dB to the
+drawn core; at ss_cold it loses 1.2 dB, from -59.7 dBc on the schematic to -58.54 dBc in run full5
+(the README's table of results).
+
 ## Earlier pass
 
 The first pass ran on commit a06a7d5 (ip/ and benches/ as at f8ea95c), before the OTA redesign,

@@ -135,3 +135,17 @@ bodies came out as nets of their own (xsip_mn_0/vsubs and five more). Cause: ext
 cell, the substrate of each generator cell inside the deep n-well is a separate node from the
 p-well taps in the parent. Fix: layout/extract.tcl flattens the core before extracting. Run:
 signoff sim thd at ss_cold, which refused the netlist.
+
+## Deep n-well rings floating in the extraction
+
+Symptom: on the extracted core, stab and noise stopped at the hold operating point, which missed
+its target by 148.9 mV, and ngspice reported a singular matrix at the node
+xdut.xcore.dw_n500_300#, while the transient benches ran. Cause: the tap meant to tie each deep
+n-well's ring to vdd was drawn 0.4 um to the right of the ring's local interconnect, so the rings
+were nets of their own with nothing but junction capacitance on them. A transient still finds a
+solution through those capacitances; a DC operating point does not. LVS did not see it, because
+the rings are not device terminals in the schematic. Fix: layout/sh_core.tcl puts the tap on the
+ring's own local interconnect, which the generator draws 0.03 um outside the well's box. Runs:
+full4 (signoff run signoff/kraal_hold.toml on commit 471b5ae) for the symptom; then stab at ff_cold
+and ss_cold and noise at ff_hot and ss_hot with `signoff sim` on the extracted core, which all met
+their rows.

@@ -59,6 +59,17 @@ tail. Every other n-well is on vdd, and the substrate is vss alone. A row puts i
 wherever its diffusion would run more than 10 um past the last one, and splits wide devices into
 parts to make room, which keeps every diffusion within the 15 um latch-up reach.
 
+## Extraction
+
+`make extract` runs layout/extract.tcl, which loads the built GDS, flattens sh_core and extracts it
+with Magic, merging parallel fingers. scripts/fingers.py then writes each merged device as one
+device with its total width and its finger count, so the core simulates as 111 devices in place
+of Magic's 542 single fingers, with the wiring capacitance that Magic found. The core is flattened
+first because, extracted cell by cell, the isolated p-wells of the input switches came out apart
+from their taps. Every bench of signoff/kraal_hold.toml simulates this netlist in place of sh_core's
+schematic, and signoff checks it against the schematic (LVS) and Magic's capacitance (pex) before
+it does.
+
 ## Sign-off
 
 signoff/sh_core.toml runs DRC (Magic's full rules and KLayout's deck), LVS and extraction on the
@@ -66,13 +77,14 @@ core, and the function row on the extracted core. Its area goal is 150,000 um2. 
 tests/faults/cascode_wrong_fold.patch ties the n-side output cascode's source to foldp, and LVS
 must fail on it.
 
-`signoff run signoff/sh_core.toml` on the layout with the second OTA resize and the 5.2 pF hold
-load, with the estimated wire loads gone from the schematic, ended SIGNOFF PASS in 24 minutes on
-two cores. DRC found no violation, LVS matched 85 devices and 20 ports, extraction found 7,298 fF
-of wiring, and LVS caught the planted fault. The function row (held-value error over the
-staircase, the whole circuit with the extracted core, limit 6 mV) gave:
+`signoff run signoff/sh_core.toml` on a clean clone of commit b4659aa (the deep n-well rings tied
+to vdd through their own local interconnect) ended SIGNOFF PASS in 3 minutes 50 seconds, with
+another configuration's run sharing the machine. DRC found no violation, LVS matched 85 devices
+and 20 ports, extraction found 7,298 fF of wiring, the area is 146,622 um2, and LVS caught the
+planted fault. The function row (held-value error over the staircase, the whole circuit with the
+extracted core, limit 6 mV) gave:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| err_max_mv | 0.65 | 0.61 | 0.79 | 0.67 | 1.13 |
-| cm_drift_mv | 17.5 | 9.3 | 16.0 | 23.5 | 20.6 |
+| err_max_mv | 0.644 | 0.581 | 0.765 | 0.708 | 1.149 |
+| cm_drift_mv | 17.0 | 9.5 | 15.3 | 21.0 | 20.1 |
