@@ -43,11 +43,11 @@ build/gds/sh_core.gds: layout/sh_core.tcl
 # extraction with merged fingers, which every whole-circuit bench simulates
 extract: build/extracted/sh_core.spice
 
-build/extracted/sh_core.spice: build/gds/sh_core.gds layout/extract.tcl scripts/fingers.py
+build/extracted/sh_core.spice: build/gds/sh_core.gds layout/extract.tcl kraalhold/fingers.py kraalhold/netlist.py
 	rm -f $@ build/extracted/sh_core.magic.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
 	grep -q '^.subckt sh_core ' build/extracted/sh_core.magic.spice
-	python3 scripts/fingers.py build/extracted/sh_core.magic.spice $@
+	python3 -m kraalhold.fingers build/extracted/sh_core.magic.spice $@
 
 # picture of the drawn core for the docs
 layout-png: build/gds/sh_core.gds

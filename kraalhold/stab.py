@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kraalhold.netlist import logical_lines
 from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
 
 OP_TOLERANCE = 10e-3
@@ -27,16 +28,6 @@ class StabError(RuntimeError):
 
 
 # Netlist surgery
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subckt_body(text, name):
     lines = logical_lines(text)

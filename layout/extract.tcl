@@ -1,7 +1,7 @@
 # sh_core extraction with parallel fingers merged, for the whole-circuit benches
 # Magic writes each finger as its own device, which made every bench four to five times
 # slower than the schematic. Merged fingers come back as one device with M, which
-# scripts/fingers.py turns into the schematic's w and nf.
+# kraalhold/fingers.py turns into the schematic's w and nf.
 
 set root [file normalize [file dirname [info script]]/..]
 file mkdir $root/build/extracted/magic

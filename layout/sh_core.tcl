@@ -618,12 +618,11 @@ for {set c 0} {$c < [llength $pattern]} {incr c} {
 lassign [capgeom $cell(0,2)] plate
 line vss metal4 [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}] [expr {[lindex $plate 0] + 1.0}] 2.0
 
-# CMFB capacitors stacked above the array, sense pair in the middle
-set cy [expr {$north2 + 6.0}]
-foreach {name group top bottom} {
-    XCRP cr rtp rbp   XCCP cc vcmfb outp   XCCN cc vcmfb outn   XCRN cr rtn rbn
-} {
-    lassign $size($group) - cw cl
+# One MIM capacitor of the stack at height cy: the top plate leaves on metal4 from the upper
+# quarter of the plate, the bottom plate on metal5 from the lower quarter. Returns the next
+# free height, 4 um above this capacitor.
+proc stack_cap {name cw cl cy top bottom} {
+    global arrayx
     set g [place cap_mim_m3_1 $name $arrayx $cy [list w $cw l $cl]]
     lassign [capgeom $g] plate strap bottomplate
     set h [expr {[lindex $plate 3] - [lindex $plate 1]}]
@@ -632,7 +631,16 @@ foreach {name group top bottom} {
     set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
     via via4 $sx [expr {$ym - $h / 4.0}]
     line $bottom metal5 [expr {$ym - $h / 4.0}] [expr {$sx + 0.8}] 1.6
-    set cy [expr {[lindex $bottomplate 3] + 4.0}]
+    return [expr {[lindex $bottomplate 3] + 4.0}]
+}
+
+# CMFB capacitors stacked above the array, sense pair in the middle
+set cy [expr {$north2 + 6.0}]
+foreach {name group top bottom} {
+    XCRP cr rtp rbp   XCCP cc vcmfb outp   XCCN cc vcmfb outn   XCRN cr rtn rbn
+} {
+    lassign $size($group) - cw cl
+    set cy [stack_cap $name $cw $cl $cy $top $bottom]
 }
 
 # Hold load above them, top plates on the outputs, bottom plates on vss
@@ -642,15 +650,7 @@ for {set k 1} {$k <= [lindex $size(cl) 3]} {incr k} {
 }
 lassign $size(cl) - cw cl
 foreach {name net} $loads {
-    set g [place cap_mim_m3_1 $name $arrayx $cy [list w $cw l $cl]]
-    lassign [capgeom $g] plate strap bottomplate
-    set h [expr {[lindex $plate 3] - [lindex $plate 1]}]
-    set ym [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
-    line $net metal4 [expr {$ym + $h / 4.0}] [expr {[lindex $plate 0] + 1.0}] 1.0
-    set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2.0}]
-    via via4 $sx [expr {$ym - $h / 4.0}]
-    line vss metal5 [expr {$ym - $h / 4.0}] [expr {$sx + 0.8}] 1.6
-    set cy [expr {[lindex $bottomplate 3] + 4.0}]
+    set cy [stack_cap $name $cw $cl $cy $net vss]
 }
 set captop $cy
 

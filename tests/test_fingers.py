@@ -1,11 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SPEC = importlib.util.spec_from_file_location("fingers", Path(__file__).resolve().parent.parent / "scripts" / "fingers.py")
-fingers = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(fingers)
+from kraalhold import fingers
 
 NETLIST = """* NGSPICE file created from sh_core.ext - technology: sky130A
 .subckt sh_core vdd vss xp xn

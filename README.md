@@ -120,9 +120,9 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 |---|---|
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
-| kraalhold/ | the THD and loop-gain measurements, with their tests in tests/ |
+| kraalhold/ | the THD, loop-gain and noise-split measurements and the finger merge of the extraction, with their tests in tests/ |
 | layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
-| scripts/ | the finger merge of the extraction and the script that renders the layout picture |
+| scripts/ | the script that renders the layout picture (`make layout-png`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | architecture, layout, design review, failures, review runs, crossings |

@@ -123,7 +123,7 @@ Symptom: with signoff's own extraction of the drawn core, thd at ss_cold took 11
 2.5 minutes on the schematic, and one func corner about 6 minutes, which put the whole run far
 past CI's 30 minutes. Cause: Magic writes one device a finger, 542 transistors in the core where
 the schematic has 50. Fix: make extract runs Magic on the flattened core with parallel fingers
-merged and scripts/fingers.py writes each merged device as one w and nf, 111 devices with the same
+merged and kraalhold/fingers.py writes each merged device as one w and nf, 111 devices with the same
 capacitors. signoff checks that netlist against the schematic. thd at ss_cold now takes 3.3
 minutes and the sh_core configuration 4 minutes in place of 24. Run: thd at ss_cold with each
 netlist, signoff run signoff/sh_core.toml before and after.

@@ -62,7 +62,7 @@ parts to make room, which keeps every diffusion within the 15 um latch-up reach.
 ## Extraction
 
 `make extract` runs layout/extract.tcl, which loads the built GDS, flattens sh_core and extracts it
-with Magic, merging parallel fingers. scripts/fingers.py then writes each merged device as one
+with Magic, merging parallel fingers. kraalhold/fingers.py then writes each merged device as one
 device with its total width and its finger count, so the core simulates as 111 devices in place
 of Magic's 542 single fingers, with the wiring capacitance that Magic found. The core is flattened
 first because, extracted cell by cell, the isolated p-wells of the input switches came out apart
