@@ -63,8 +63,9 @@ parts to make room, which keeps every diffusion within the 15 um latch-up reach.
 
 `make extract` runs layout/extract.tcl, which loads the built GDS, flattens sh_core and extracts it
 with Magic, merging parallel fingers. kraalhold/fingers.py then writes each merged device as one
-device with its total width and its finger count, so the core simulates as 111 devices in place
-of Magic's 542 single fingers, with the wiring capacitance that Magic found. The core is flattened
+device with its total width and its finger count, so the core simulates as 111 devices (49
+transistors and 62 MIM capacitors) in place of Magic's 542 single-finger transistors, with the
+wiring capacitance that Magic found. The core is flattened
 first because, extracted cell by cell, the isolated p-wells of the input switches came out apart
 from their taps. Every bench of signoff/kraal_hold.toml simulates this netlist in place of sh_core's
 schematic, and signoff checks it against the schematic (LVS) and Magic's capacitance (pex) before
