@@ -5,7 +5,7 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. The last group (N1 to N6) came from
+reading of the plan and are entered here because they held. The last group (N1 to N7) came from
 measurements on the first cut and on the drawn core, and kept the plan's blocks while moving its
 budgets, which the plan allows. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
@@ -179,3 +179,15 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - blocked stability and noise on the extracted core
      - The tap sits on the ring's own local interconnect, tied to vdd.
      - stab and noise rows on the extracted core at every corner
+   * - N7
+     - The drawn core's wiring capacitance slows the hold loop: on the extracted core the held
+       value reaches 0.1 % 16.7 ns into the hold at ss_cold (17.6 ns at ss_hot), past our own
+       budget of 15 ns, where the schematic takes 12.6 ns. The fold nodes, the clock lines, the
+       tail and the outputs carry most of the difference, and output p couples to p1 and p1b
+       five times more than output n does.
+     - low: the settling row is met with 0.0161 % against 0.1 %
+     - None yet. More gm costs power, which has 0.11 mW left in its budget, and a smaller hold
+       load costs noise. Shorter fold-node wiring and a symmetric route of the outputs past the
+       clock lines need a new floorplan of the amplifier rows. The budget stands in
+       signoff/pending.
+     - settle bench (t_settle_ns) on the extracted core, run full5

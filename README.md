@@ -36,15 +36,18 @@ of commit b4659aa, after `make layout extract`, at the five corners of the speci
 at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). In that run sh_core is its drawn
 layout, extracted with its wiring capacitance (doc/layout.md), and the other four blocks
 (sh_flip, sh_clkgen, sh_bias, sh_vcm), which have no layout, are their schematics. signoff's
-table words each row "met on the schematic" because of those four; the run's deck holds sh_core
-as the extraction, and its function figures equal those of the sh_core configuration, which
-simulates the same netlist. The worst corner is named.
+table words each row "met on the schematic" and its values.csv names the netlist "schematic",
+although every deck of the run holds sh_core as the extraction (its subcircuit is headed
+"sh_core, extracted by the project") and the function figures equal those of the sh_core
+configuration, which simulates the same netlist. The Source column below gives what the decks
+hold, and signoff/pending keeps the wording as a tool item. The worst corner is named.
 
 signoff ended run full5 with SIGNOFF FAIL, for two items: model_gain_error, which has no bench
 yet and stands in signoff/pending, and the pending row of the noise row, which nothing failed
 under any more and which has since been removed. With that row gone the only failing item is on
-the pending list, so the configuration ends SIGNOFF OPEN, as CI shows: the circuit is not signed
-off.
+the pending list, and CI on a clean clone of commit 9375c19 (15 minutes 9 seconds with an empty
+HOME) ended SIGNOFF OPEN for this configuration, with the same figures within 0.01 mV and 0.2 dB
+at ff_cold, and SIGNOFF PASS for sh_core. The circuit is not signed off.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -68,6 +71,13 @@ core for every row, and the schematic's figure, from
 is given beside it. The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds the hold phase's .noise to the sampled kT/C noise from a .noise of the sampling
 phase.
+
+Our own budgets, which are not rows: power 3.19 mW at tt against 3.3 mW and phase margin 80.1 deg
+against 65 deg (extracted core, full5); A0 61.6 dB at vcmo +- 0.3 V at ss_hot against 60 dB
+(schematic, review run). Settling to 0.1 % within 15 ns of the hold's start at ss_cold is
+**missed** on the extracted core, at 16.7 ns (17.6 ns at ss_hot; full5), where the schematic takes
+12.6 ns: the core's wiring capacitance slows the hold loop. It stands in signoff/pending, and
+doc/failures.md gives the analysis.
 
 The drawn core, `signoff run signoff/sh_core.toml` on the same commit: SIGNOFF PASS, with no DRC
 violation (Magic and KLayout), LVS matching 85 devices and 20 ports, 7,298 fF of wiring, an area

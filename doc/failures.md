@@ -149,3 +149,22 @@ ring's own local interconnect, which the generator draws 0.03 um outside the wel
 full4 (signoff run signoff/kraal_hold.toml on commit 471b5ae) for the symptom; then stab at ff_cold
 and ss_cold and noise at ff_hot and ss_hot with `signoff sim` on the extracted core, which all met
 their rows.
+
+## Settling budget missed on the extracted core
+
+Symptom: on the extracted core the held value reached 0.1 % of its final value 16.7 ns into the
+hold at ss_cold, and 17.6 ns at ss_hot, against our own budget of 15 ns at ss_cold and 12.6 ns on
+the schematic. The settling row itself is met, with 0.0161 % at worst against 0.1 %. Cause: the
+core's wiring capacitance, 7.3 pF over all its nets, lowers the hold loop's unity-gain frequency
+at ss_cold from 96.3 MHz (schematic) to 80.9 MHz (extracted), and the phase margin from 82.1 to
+80.3 deg. The same deck run on the extracted netlist with its 357 wiring capacitors removed settles
+in 11.9 ns. Removing only those on one group of nets gave back 1.1 ns for the fold nodes (about
+390 fF each, 73 fF of it between the two), 0.9 ns for the clock lines, 0.7 ns for the tail node
+and 0.7 ns for the outputs (about 650 fF each, half of it to vss), and nothing for the summing
+nodes, the bottom plates, the PMOS cascode sources or the bias lines. The output p also couples to
+p1 and p1b five times more than the output n does (6.6 and 5.4 fF against 1.1 and 1.1 fF). Fix:
+none yet; the budget stands in signoff/pending. Runs: settle at ss_cold in run full5 (extracted)
+and with `signoff sim signoff/kraal_hold.toml settle --corner ss_cold --schematic` on commit
+b4659aa (schematic), stab at ss_cold the same way, and the full5 settle deck at ss_cold rerun
+with ngspice on copies of its netlist with each group of wiring capacitors removed, outside the
+project.
