@@ -46,8 +46,8 @@ signoff ended run full5 with SIGNOFF FAIL, for two items: model_gain_error, whic
 yet and stands in signoff/pending, and the pending row of the noise row, which nothing failed
 under any more and which has since been removed. With that row gone the only failing item is on
 the pending list, and CI on a clean clone of commit 9375c19 (15 minutes 9 seconds with an empty
-HOME) ended SIGNOFF OPEN for this configuration, with the same figures within 0.01 mV and 0.2 dB
-at ff_cold, and SIGNOFF PASS for sh_core. The circuit is not signed off.
+HOME) ended SIGNOFF OPEN for this configuration, with the same figures but for function (0.698 against
+0.708 mV) and thd (-85.49 against -85.67 dBc) at ff_cold, and SIGNOFF PASS for sh_core. The circuit is not signed off.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -67,10 +67,10 @@ at ff_cold, and SIGNOFF PASS for sh_core. The circuit is not signed off.
 
 The specification asks for offset on the schematic; the configuration simulates the extracted
 core for every row, and the schematic's figure, from
-`signoff sim signoff/kraal_hold.toml offset --corner tt --schematic` (30 samples, the same seeds),
+`signoff sim signoff/kraal_hold.toml offset --corner tt --schematic` (30 fixed-seed samples),
 is given beside it. The noise figure is an estimate: ngspice has no periodic noise analysis, so
-the bench adds the hold phase's .noise to the sampled kT/C noise from a .noise of the sampling
-phase.
+the bench adds the output noise from a .noise of the hold phase to the noise across the sampling
+capacitors from a .noise of the sampling phase.
 
 Our own budgets, which are not rows: power 3.19 mW at tt against 3.3 mW and phase margin 80.1 deg
 against 65 deg (extracted core, full5); A0 61.6 dB at vcmo +- 0.3 V at ss_hot against 60 dB
@@ -87,9 +87,9 @@ layout fault caught by LVS.
 Review runs that are not rows, kept in doc/review_runs.md (schematic, commit 62fca4b): input
 switch dR 16.6 ohm over 0.45 to 1.15 V at ss_cold; OTA open-loop gain 67.2 dB at vcmo and 61.6 dB
 at vcmo +- 0.3 V at ss_hot, 70.9 and 69.3 dB at ss_cold; hold noise at ff_hot by group, with the
-NMOS sinks 51.8 % and the input pair 19.0 % of 98.7 uV and a noise factor of 5.28. The crossings
-of the ranges (doc/crossings.md) meet every row on the schematic at all six, and on the extracted
-core at the three where noise, THD and settling come closest.
+NMOS sinks 51.8 % and the input pair 19.0 % of 98.7 uV and a noise factor of 5.28. At the six
+crossings of the ranges (doc/crossings.md) every row is met on the schematic, and the noise, THD
+and settling rows are also met on the extracted core at the crossing where each came closest.
 
 ## Commands
 
