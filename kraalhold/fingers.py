@@ -65,12 +65,30 @@ def convert_line(line):
     raise NetlistError(f"M on a device that is neither a transistor nor a MIM: {line}")
 
 
+def wiring_capacitors_in_order(capacitors):
+    """Magic writes the wiring capacitors in an order that changes from run to run, which moves
+    the simulated figures in their fourth digit. Sorted by their node pair and renumbered, the same
+    layout always gives the same netlist."""
+    def key(line):
+        tokens = line.split()
+        return sorted(tokens[1:3]), tokens[3:]
+
+    ordered = sorted(capacitors, key=key)
+    return [" ".join([f"C{index}"] + line.split()[1:]) for index, line in enumerate(ordered)]
+
+
 def convert(text):
     out = []
+    capacitors = []
     subcircuits = 0
     for line in logical_lines(text):
         if line.lower().startswith(".subckt"):
             subcircuits += 1
+        if subcircuits == 1 and line[:1] in ("C", "c"):
+            capacitors.append(line)
+            continue
+        if line.lower().startswith(".ends"):
+            out.extend(wiring_capacitors_in_order(capacitors))
         out.extend(convert_line(line))
     if subcircuits != 1:
         raise NetlistError(f"expected one subcircuit, found {subcircuits}")

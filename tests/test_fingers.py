@@ -28,6 +28,15 @@ def test_merged_fingers_become_w_and_nf():
     assert "C0 xp vss 1.2f" in lines
 
 
+def test_wiring_capacitors_come_out_in_one_order():
+    head = ".subckt sh_core a b c\nX0 a b c c sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    one = head + "C0 c a 2f\nC1 a b 1f\nC2 b c 0.5f\n.ends\n"
+    other = head + "C0 b c 0.5f\nC1 c a 2f\nC2 a b 1f\n.ends\n"
+    assert fingers.convert(one) == fingers.convert(other)
+    lines = fingers.convert(one).splitlines()
+    assert lines[-4:] == ["C0 a b 1f", "C1 c a 2f", "C2 b c 0.5f", ".ends"]
+
+
 def test_merged_capacitors_become_separate_instances():
     lines = [line for line in fingers.convert(NETLIST).splitlines() if "cap_mim" in line]
     assert lines == [f"X2_{index} xp ap sky130_fd_pr__cap_mim_m3_1 l=10 w=10" for index in (1, 2, 3)]

@@ -69,7 +69,10 @@ wiring capacitance that Magic found. The core is flattened
 first because, extracted cell by cell, the isolated p-wells of the input switches came out apart
 from their taps. Every bench of signoff/kraal_hold.toml simulates this netlist in place of sh_core's
 schematic, and signoff checks it against the schematic (LVS) and Magic's capacitance (pex) before
-it does.
+it does. Magic writes the wiring capacitors in an order that changes from one extraction to the
+next, and ngspice's results moved with it in the fourth digit (function at ff_cold 0.708 mV in
+run full5 and 0.698 mV in the CI run on commit 9375c19, from the same layout), so
+kraalhold/fingers.py sorts them by their node pair and numbers them in that order.
 
 ## Sign-off
 
