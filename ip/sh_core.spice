@@ -53,7 +53,8 @@ XOTA vdd vss xn xp outp outn vcmfb vbp vbpc vbnc vbn ota_fc
 XCMFB vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b cmfb_sc
 
 * Hold load, 4 units of 1.29 pF a side. The output noise falls as the load grows, and
-* 5.2 pF more brings the OTA under the noise row with settling to spare at ss_cold.
+* 5.2 pF more brings the OTA under the noise row. On the schematic it settles to 0.1 % in
+* 12.6 ns at ss_cold, inside our 15 ns budget; the extracted core's wiring makes that 16.7 ns.
 XCLP1 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCLP2 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCLP3 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25

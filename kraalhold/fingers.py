@@ -9,20 +9,13 @@ import re
 import sys
 from pathlib import Path
 
-from kraalhold.netlist import logical_lines
+from kraalhold.netlist import logical_lines, split_parameters
 
 AREA_PERIMETER = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
     pass
-
-
-def split_parameters(tokens):
-    for index, token in enumerate(tokens):
-        if "=" in token:
-            return tokens[:index], dict(token.split("=", 1) for token in tokens[index:])
-    return tokens, {}
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -1,4 +1,5 @@
-"""Reading SPICE netlists: continuation lines joined into logical lines."""
+"""Reading SPICE netlists: continuation lines joined into logical lines, and an instance line
+split into its head (name, nodes, model) and its parameters."""
 
 
 def logical_lines(text):
@@ -9,3 +10,10 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def split_parameters(tokens):
+    for index, token in enumerate(tokens):
+        if "=" in token:
+            return tokens[:index], dict(token.split("=", 1) for token in tokens[index:])
+    return tokens, {}

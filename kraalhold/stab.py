@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kraalhold.netlist import logical_lines
+from kraalhold.netlist import logical_lines, split_parameters
 from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
 
 OP_TOLERANCE = 10e-3
@@ -43,12 +43,8 @@ def subckt_body(text, name):
 
 def instance_parts(tokens):
     """Nodes and model (or subcircuit) name of an X line, parameters left out."""
-    end = len(tokens)
-    for index, token in enumerate(tokens[1:], 1):
-        if "=" in token:
-            end = index
-            break
-    return tokens[1 : end - 1], tokens[end - 1]
+    head, _ = split_parameters(tokens)
+    return head[1:-1], head[-1]
 
 
 def is_transistor(model):
