@@ -1,0 +1,546 @@
+"""Model bench: block runs for the model's parameters, the model, and the transistors' own staircase."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kraalhold import model
+
+SOURCE_OHM = 50
+BIAS_A = 20e-6
+PROBE_HZ = 1e6
+SWITCH_SPAN_V = 0.35
+TARGET_TOLERANCE_V = 2e-3
+
+# clock as in the whole-circuit benches: high samples, low holds
+CLOCK = "pulse(0 {vdd} 25n 100p 100p 24.9n 50n)"
+# 40 lead-in periods, then each level for two periods, read where clk rises
+FIRST_READ_RISE = 41
+PERIODS_PER_LEVEL = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Block runs
+
+HEAD = """* kraal-hold model bench: {title}
+.include {header}
+.include {netlist}
+{nextstage}
+.option sparse
+
+vdd vdd 0 {vdd}
+vhalf half 0 {half}
+ibias vdd ibias {bias}
+xbias vdd 0 ibias vbp vbpc vbnc vbn sh_bias
+xvcm vdd 0 vcmo vcmx sh_vcm
+vclosed closed 0 {vdd}
+vopen open 0 0
+"""
+
+# Each core is in its hold configuration (p2 closed, p1 and p1a open) unless said. Its summing
+# nodes and vcmfb are driven by bench sources, so the OTA is measured open loop. The summing
+# nodes' drive is limited to +-50 mV, since without the limit the operating point of the
+# +-0.6 V points found a solution with the summing nodes far below ground.
+GAIN_POINT = """
+* gain point {name}: slow servo on the differential output
+xc{name} vdd 0 vcmx vcmx vcmo vcmo out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+vd{name} vd{name} vs{name} dc 0 ac 1
+bsv{name} sd{name} 0 v = 1000*({target} - (v(out{name}p) - v(out{name}n)))
+rsv{name} sd{name} vs{name} 1g
+csv{name} vs{name} 0 1
+bxp{name} xc{name}.xp 0 v = v(vcmx) - 0.05*tanh(10*v(vd{name}))
+bxn{name} xc{name}.xn 0 v = v(vcmx) + 0.05*tanh(10*v(vd{name}))
+bcm{name} xc{name}.vcmfb 0 v = v(vbn) + 0.4*tanh(2500*(0.5*(v(out{name}p) + v(out{name}n)) - v(vcmo)))
+"""
+
+GAIN_CONTROL = """
+.control
+set num_threads=1
+op
+let vcmo_v = v(vcmo)
+let out_mid = v(outmidp) - v(outmidn)
+let out_hi = v(outhip) - v(outhin)
+let out_lo = v(outlop) - v(outlon)
+let cm_mid = (v(outmidp) + v(outmidn))/2 - vcmo_v
+echo "mp vcmo_v $&vcmo_v"
+echo "mp out_mid_v $&out_mid"
+echo "mp out_hi_v $&out_hi"
+echo "mp out_lo_v $&out_lo"
+echo "mp cm_mid_v $&cm_mid"
+
+* open-loop gain at 1 Hz
+ac lin 1 1 1
+let a_mid = mag(v(outmidp) - v(outmidn))/mag(v(xcmid.xn) - v(xcmid.xp))
+let a_hi = mag(v(outhip) - v(outhin))/mag(v(xchi.xn) - v(xchi.xp))
+let a_lo = mag(v(outlop) - v(outlon))/mag(v(xclo.xn) - v(xclo.xp))
+echo "mp a0_mid $&a_mid"
+echo "mp a0_hi $&a_hi"
+echo "mp a0_lo $&a_lo"
+.endc
+.end
+"""
+
+NOISE_CONTROL = """
+.control
+set num_threads=1
+op
+let out_mid = v(outmidp) - v(outmidn)
+echo "mp out_mid_v $&out_mid"
+noise v(outmidp, outmidn) vdmid dec 10 1k 10g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+echo "mp noise_done 1"
+.endc
+.end
+"""
+
+# Outputs, input plates and summing nodes all driven, at the output common mode; the next
+# stage hangs on the outputs. The gain point's vcmfb sets the sinks.
+SHORT_CIRCUIT = """
+xcs vdd 0 vcmx vcmx aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+xnexts vdd 0 outsp outsn closed open closed open half nextstage
+* quiet copies of vcmo and vcmx, whose own nodes move with the drive
+bcmo xcmo0 0 v = v(vcmo)
+rcmo xcmo0 xcmo 1g
+ccmo xcmo 0 1
+bcmx xcmx0 0 v = v(vcmx)
+rcmx xcmx0 xcmx 1g
+ccmx xcmx 0 1
+vops outsp xcmo dc 0 ac 0
+vons outsn xcmo dc 0 ac 0
+vaps aps xcmo dc 0 ac 0
+vans ans xcmo dc 0 ac 0
+vds vds 0 dc 0 ac 0
+bxps xps 0 v = v(xcmx) - 0.5*v(vds)
+vixps xps xcs.xp dc 0
+bxns xns 0 v = v(xcmx) + 0.5*v(vds)
+vixns xns xcs.xn dc 0
+bcms xcs.vcmfb 0 v = v(xcmid.vcmfb)
+"""
+
+SHORT_CONTROL = """
+.control
+set num_threads=1
+op
+dc vds -0.4 0.4 0.005
+let ip = i(vops)
+let in = i(vons)
+let idiff = ip - in
+wrdata shortcircuit.txt ip in idiff
+
+* capacitances at 1 MHz, one drive at a time
+alter @vds[acmag] = 1
+ac lin 1 {probe} {probe}
+let c_sum_p = imag(i(vixps))/(-0.5*{omega})
+let c_sum_n = imag(i(vixns))/(0.5*{omega})
+echo "mp c_sum_p_f $&c_sum_p"
+echo "mp c_sum_n_f $&c_sum_n"
+
+alter @vds[acmag] = 0
+alter @vaps[acmag] = 0.5
+alter @vans[acmag] = 0.5
+alter @vans[acphase] = 180
+ac lin 1 {probe} {probe}
+let cs_p = -imag(i(vixps))/(0.5*{omega})
+let cs_n = imag(i(vixns))/(0.5*{omega})
+echo "mp cs_p_f $&cs_p"
+echo "mp cs_n_f $&cs_n"
+
+alter @vaps[acmag] = 0
+alter @vans[acmag] = 0
+alter @vops[acmag] = 0.5
+alter @vons[acmag] = 0.5
+alter @vons[acphase] = 180
+ac lin 1 {probe} {probe}
+let c_out_sum_p = -imag(i(vixps))/(0.5*{omega})
+let c_out_sum_n = imag(i(vixns))/(0.5*{omega})
+let c_load_p = -imag(i(vops))/(0.5*{omega})
+let c_load_n = imag(i(vons))/(0.5*{omega})
+echo "mp c_out_sum_p_f $&c_out_sum_p"
+echo "mp c_out_sum_n_f $&c_out_sum_n"
+echo "mp c_load_p_f $&c_load_p"
+echo "mp c_load_n_f $&c_load_n"
+.endc
+.end
+"""
+
+# Sampling configuration: 1 mV across each input switch at the swept voltage, and across each
+# bottom-plate switch at vcmx. The outputs are shorted as sh_flip shorts them.
+SWITCHES = """
+xcw vdd 0 inw inw apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn closed open closed open open closed sh_core
+vinw inw 0 {vic}
+vswp apw inw dc 1m
+vswn anw inw dc 1m
+bbwp xbwp 0 v = v(vcmx) + 1m
+vibwp xbwp xcw.xp dc 0
+bbwn xbwn 0 v = v(vcmx) + 1m
+vibwn xbwn xcw.xn dc 0
+bcmw xcw.vcmfb 0 v = v(vbn) + 0.4*tanh(2500*(v(outw) - v(vcmo)))
+"""
+
+SWITCH_CONTROL = """
+.control
+set num_threads=1
+op
+let r_bottom = 2m/(abs(i(vibwp)) + abs(i(vibwn)))
+echo "mp r_bottom_ohm $&r_bottom"
+dc vinw {switch_low} {switch_high} 0.01
+let r_p = 1m/abs(i(vswp))
+let r_n = 1m/abs(i(vswn))
+wrdata switch.txt r_p r_n
+echo "mp switch_done 1"
+.endc
+.end
+"""
+
+
+def gain_points(names=("mid", "hi", "lo")):
+    targets = {"mid": 0, "hi": 0.6, "lo": -0.6}
+    return "".join(GAIN_POINT.format(name=name, target=targets[name]) for name in names)
+
+
+# Whole-circuit staircase
+
+STAIRCASE = """* kraal-hold model bench: held-value staircase on the transistors
+.include {header}
+.include {netlist}
+{nextstage}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddn vddnext 0 {vdd}
+vhalf half 0 {half}
+ibias vdd ibias {bias}
+
+vsp srcp 0 pwl({pwl_p})
+vsn srcn 0 pwl({pwl_n})
+rsp srcp inp {source}
+rsn srcn inn {source}
+
+vclk clksrc 0 {clock}
+rclk clksrc clk 50
+
+xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
+xbias vdd vss ibias vbp vbpc vbnc vbn sh_bias
+xvcm vdd vss vcmo vcmx sh_vcm
+xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b sh_core
+xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
+xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(clk) v(half) v(p2) v(p1a)
+tran 50p {stop}n
+let vdiff = v(outp) - v(outn)
+let k = 0
+while k < {levels}
+  let nrise = {first} + {per_level}*k
+  meas tran tk when v(clk)=v(half) rise=$&nrise
+  meas tran vk find vdiff at=$&tk
+  echo "held $&k $&vk"
+  let k = k + 1
+end
+
+* phases of the last period: bottom plates closed, then flip closed until the read
+let tlast = tk
+let tfrom = tlast - 30e-9
+meas tran tfall when v(clk)=v(half) fall=1 td=$&tfrom
+meas tran tp2 when v(p2)=v(half) rise=1 td=$&tfall
+let tfrom = tlast - 60e-9
+meas tran tarise when v(p1a)=v(half) rise=1 td=$&tfrom
+meas tran tafall when v(p1a)=v(half) fall=1 td=$&tarise
+let t_hold = tlast - tp2
+let t_track = tafall - tarise
+echo "mp t_hold_s $&t_hold"
+echo "mp t_track_s $&t_track"
+echo "mp staircase_done 1"
+.endc
+.end
+"""
+
+
+def read_time(index):
+    """Where clk rises after the hold that gives level index's held value."""
+    return 25e-9 + 50e-9 * (FIRST_READ_RISE - 1 + PERIODS_PER_LEVEL * index)
+
+
+def staircase_sources(vdd, levels):
+    """PWL pairs of both sides: level 0 from the start, each next one in mid-hold before its reads."""
+    half = vdd / 2
+    points_p = [(0.0, half + levels[0] / 2)]
+    points_n = [(0.0, half - levels[0] / 2)]
+    for index in range(1, len(levels)):
+        step = read_time(index) - 62.5e-9
+        points_p += [(step, points_p[-1][1]), (step + 0.1e-9, half + levels[index] / 2)]
+        points_n += [(step, points_n[-1][1]), (step + 0.1e-9, half - levels[index] / 2)]
+
+    def text(points):
+        return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in points)
+
+    return text(points_p), text(points_n)
+
+
+# Running
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+
+def nextstage_text(path):
+    """The next stage's subcircuit, without its includes, which the netlist already holds."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def run_ngspice(folder, name, deck):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "failed" in line]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice {name} failed (exit {result.returncode}): {(errors or text.splitlines()[-3:])[:2]}")
+    return text
+
+
+def log_values(text, expected):
+    """Values of the deck's 'mp NAME VALUE' lines; each expected name exactly once, and finite."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == "mp":
+            if len(fields) != 3:
+                raise BenchError(f"garbled parameter line: {line.strip()!r}")
+            if fields[1] in values:
+                raise BenchError(f"parameter {fields[1]} printed twice")
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"parameter {fields[1]} is not a number: {fields[2]!r}") from None
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise BenchError("the log lacks " + " ".join(missing))
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError("not finite: " + " ".join(bad))
+    return values
+
+
+def held_values(text, count):
+    held = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "held":
+            if len(fields) != 3:
+                raise BenchError(f"garbled held line: {line.strip()!r}")
+            try:
+                held[int(float(fields[1]))] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"garbled held line: {line.strip()!r}") from None
+    if sorted(held) != list(range(count)):
+        raise BenchError(f"the staircase printed held values {sorted(held)}, expected 0 to {count - 1}")
+    values = np.array([held[index] for index in range(count)])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a held value is not finite")
+    return values
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise BenchError(f"{path.name} holds {data.shape}, expected {2 * columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds a NaN or infinite value")
+    return data
+
+
+def transconductance(table):
+    """gm of the pair, from the short-circuit output currents, and the smaller slewing current."""
+    vd, ip, idiff = table[:, 0], table[:, 1], table[:, 5]
+    centre = int(np.argmin(np.abs(vd)))
+    if abs(vd[centre]) > 1e-9 or centre < 1 or centre > len(vd) - 2:
+        raise BenchError("the short-circuit sweep has no point at 0 V inside it")
+    gm = (idiff[centre + 1] - idiff[centre - 1]) / (vd[centre + 1] - vd[centre - 1])
+    slew = min(abs(ip[0]), abs(ip[-1]))
+    return gm, slew
+
+
+def block_parameters(folder, header, netlist, nextstage, vdd, temp):
+    vic = vdd / 2
+    common = dict(header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A)
+    decks = {
+        "gain": (gain_points() + GAIN_CONTROL,
+                 ["vcmo_v", "out_mid_v", "out_hi_v", "out_lo_v", "cm_mid_v", "a0_mid", "a0_hi", "a0_lo"]),
+        "noise": (gain_points(["mid"]) + NOISE_CONTROL, ["out_mid_v", "noise_done"]),
+        "short": (gain_points(["mid"]) + SHORT_CIRCUIT + SHORT_CONTROL.format(probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
+                  ["c_sum_p_f", "c_sum_n_f", "cs_p_f", "cs_n_f", "c_out_sum_p_f", "c_out_sum_n_f",
+                   "c_load_p_f", "c_load_n_f"]),
+        "switches": (SWITCHES.format(vic=vic) + SWITCH_CONTROL.format(
+                         switch_low=round(vic - SWITCH_SPAN_V, 3), switch_high=round(vic + SWITCH_SPAN_V, 3)),
+                     ["r_bottom_ohm", "switch_done"]),
+    }
+    values = {}
+    for name, (body, expected) in decks.items():
+        deck = HEAD.format(title=name, **common) + body
+        found = log_values(run_ngspice(folder, name, deck), expected)
+        values.update({key: value for key, value in found.items() if key not in values})
+    for name, target in (("out_mid_v", 0.0), ("out_hi_v", 0.6), ("out_lo_v", -0.6), ("cm_mid_v", 0.0)):
+        if abs(values[name] - target) > TARGET_TOLERANCE_V:
+            raise BenchError(f"gain point {name} is {values[name]:.4f} V, off its target {target} V")
+
+    short = read_table(Path(folder) / "shortcircuit.txt", 3)
+    gm, slew = transconductance(short)
+    switch = read_table(Path(folder) / "switch.txt", 2)
+    noise = read_table(Path(folder) / "noise.txt", 1)
+
+    parameters = {
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "vic_v": vic,
+        "vcmo_v": values["vcmo_v"],
+        "r_source_ohm": SOURCE_OHM,
+        "r_bottom_ohm": values["r_bottom_ohm"],
+        "cs_p_f": values["cs_p_f"],
+        "cs_n_f": values["cs_n_f"],
+        "c_out_sum_p_f": values["c_out_sum_p_f"],
+        "c_out_sum_n_f": values["c_out_sum_n_f"],
+        "c_sum_p_f": values["c_sum_p_f"],
+        "c_sum_n_f": values["c_sum_n_f"],
+        "c_load_f": (values["c_load_p_f"] + values["c_load_n_f"]) / 2,
+        "a0_lo": values["a0_lo"],
+        "a0_mid": values["a0_mid"],
+        "a0_hi": values["a0_hi"],
+        "gm_s": gm,
+        "i_slew_a": slew,
+        "switch": {"v": switch[:, 0], "r_ohm": (switch[:, 1] + switch[:, 3]) / 2},
+        "noise": {"f_hz": noise[:, 0], "v2_hz": noise[:, 1] ** 2},
+    }
+    extra = {"switch_dr_pn_ohm": float(np.max(np.abs(switch[:, 1] - switch[:, 3])))}
+    return parameters, extra
+
+
+def transistor_staircase(folder, header, netlist, nextstage, vdd):
+    levels = model.STAIRCASE_LEVELS
+    pwl_p, pwl_n = staircase_sources(vdd, levels)
+    last_read = read_time(len(levels) - 1)
+    deck = STAIRCASE.format(
+        header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A,
+        pwl_p=pwl_p, pwl_n=pwl_n, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
+        levels=len(levels), first=FIRST_READ_RISE, per_level=PERIODS_PER_LEVEL,
+        stop=f"{(last_read + 5e-9) * 1e9:.1f}",
+    )
+    text = run_ngspice(folder, "staircase", deck)
+    timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done"])
+    held = held_values(text, len(levels))
+    for name in ("t_hold_s", "t_track_s"):
+        if not 5e-9 < timing[name] < 25e-9:
+            raise BenchError(f"{name} is {timing[name] * 1e9:.2f} ns, outside a half period")
+    return levels, held, timing
+
+
+# Report
+
+def report(parameters, extra, levels, held, figures):
+    gain_transistor = model.gain_error_pp(held, levels)
+    fit = np.polyfit(levels, held, 1)
+    lines = {
+        "gain_err_model_pp": figures["gain_err_model_pp"],
+        "gain_err_transistor_pp": gain_transistor,
+        "gain_err_delta_pp": abs(figures["gain_err_model_pp"] - gain_transistor),
+        "sfdr_dbc": figures["sfdr_dbc"],
+        "thd_dbc": figures["thd_dbc"],
+        "hd3_dbc": figures["hd3_dbc"],
+        "offset_model_mv": figures["offset_model_mv"],
+        "offset_transistor_mv": 1e3 * fit[1],
+        "noise_model_uv": figures["noise_model_uv"],
+        "noise_ota_uv": figures["noise_ota_uv"],
+        "noise_ktc_uv": figures["noise_ktc_uv"],
+        "beta": figures["beta"],
+        "charge_gain": figures["charge_gain"],
+        "a0_mid_db": figures["a0_mid_db"],
+        "a0_hi_db": figures["a0_hi_db"],
+        "a0_lo_db": figures["a0_lo_db"],
+        "gm_ms": 1e3 * parameters["gm_s"],
+        "i_slew_ua": 1e6 * parameters["i_slew_a"],
+        "tau_ns": figures["tau_ns"],
+        "cs_p_pf": 1e12 * parameters["cs_p_f"],
+        "cs_n_pf": 1e12 * parameters["cs_n_f"],
+        "cs_mismatch_pct": figures["cs_mismatch_pct"],
+        "c_sum_p_pf": 1e12 * parameters["c_sum_p_f"],
+        "c_sum_n_pf": 1e12 * parameters["c_sum_n_f"],
+        "cp_pf": 1e12 * figures["cp_f"],
+        "c_out_sum_p_ff": 1e15 * parameters["c_out_sum_p_f"],
+        "c_out_sum_n_ff": 1e15 * parameters["c_out_sum_n_f"],
+        "c_load_pf": 1e12 * parameters["c_load_f"],
+        "c_load_settling_pf": 1e12 * figures["load_f"],
+        "r_on_min_ohm": figures["r_on_min_ohm"],
+        "r_on_max_ohm": figures["r_on_max_ohm"],
+        "switch_dr_pn_ohm": extra["switch_dr_pn_ohm"],
+        "r_bottom_ohm": parameters["r_bottom_ohm"],
+        "r_source_ohm": parameters["r_source_ohm"],
+        "vcmo_v": parameters["vcmo_v"],
+        "vic_v": parameters["vic_v"],
+        "t_track_ns": 1e9 * parameters["t_track_s"],
+        "t_hold_ns": 1e9 * parameters["t_hold_s"],
+    }
+    print("# Figures ending _model, sfdr_dbc, thd_dbc, hd3_dbc, tau_ns and noise_* come from the Python model;")
+    print("# _transistor figures from the whole circuit's staircase; the rest are the model's parameters,")
+    print("# from block runs at this corner.")
+    for index, (level, value) in enumerate(zip(levels, held)):
+        print(f"# staircase level {level:+.3f} V: held {value:+.6f} V (transistors), "
+              f"{float(model.hold(parameters, np.array([level]))[0]):+.6f} V (model)")
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kraalhold.modelbench")
+    parser.add_argument("--nextstage", default="benches/nextstage.spice")
+    arguments = parser.parse_args(argv)
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("missing environment: " + " ".join(missing))
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        nextstage = nextstage_text(arguments.nextstage)
+
+        levels, held, timing = transistor_staircase(folder, header, netlist, nextstage, vdd)
+        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp)
+        parameters["t_track_s"] = timing["t_track_s"]
+        parameters["t_hold_s"] = timing["t_hold_s"]
+        model.write_parameters(Path(folder) / "parameters.txt", parameters)
+        parameters = model.read_parameters(Path(folder) / "parameters.txt")
+        figures = model.figures(parameters)
+    except (BenchError, model.ModelError, OSError, ValueError) as error:
+        print(f"kraalhold.modelbench: error: {error}", file=sys.stderr)
+        return 1
+    report(parameters, extra, levels, held, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
