@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review layout extract layout-png crossings
+.PHONY: run check test signoff pending review layout extract layout-png crossings datasheet
 
 # whole circuit at the typical corner
 run: layout extract
@@ -76,3 +76,24 @@ crossings:
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+# Datasheet plots, outside CI: each run's files are copied to build/datasheet/BENCH.CORNER before
+# the next run, because signoff sim empties a bench's run folder when it is called again.
+# The runs are sequential and the target stops at the first one that fails.
+DATASHEET_RUNS := thd:tt thd:ss_cold settle:ff_hot settle:ss_cold stab:ff_cold noise:ff_hot
+
+datasheet: layout extract
+	@rm -rf build/datasheet; mkdir -p build/datasheet; \
+	for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; folder=build/datasheet/$$bench.$$corner; \
+	  mkdir -p $$folder; \
+	  echo "== $$bench at $$corner"; \
+	  { echo "commit $$(git rev-parse HEAD)"; \
+	    if git diff --quiet HEAD; then echo "tree clean"; else echo "tree modified"; fi; \
+	    echo "command signoff sim $(MAIN) $$bench --corner $$corner"; } > $$folder/source.txt; \
+	  signoff sim $(MAIN) $$bench --corner $$corner > $$folder/sim.log 2>&1; status=$$?; \
+	  cat $$folder/sim.log; \
+	  if [ $$status -ne 0 ]; then echo "datasheet: $$bench at $$corner exited $$status"; exit 1; fi; \
+	  cp build/signoff/kraal_hold.sim.$$bench/spec/$$bench/$$corner/*.txt $$folder/; \
+	done
+	PYTHONPATH=. python3 scripts/datasheet_plots.py --runs build/datasheet --out doc/datasheet

@@ -116,5 +116,10 @@ let vn = sqrt(vnh^2 + vns^2)
 echo "vn_hold_uv = $&vnh"
 echo "vn_sampled_uv = $&vns"
 echo "vn_uv = $&vn"
+
+* hold-phase output density for the datasheet
+setplot noise1
+set wr_singlescale
+wrdata noise_hold.txt onoise_spectrum
 .endc
 .end

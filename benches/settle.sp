@@ -63,5 +63,19 @@ echo "err_neg_pct = $&errneg"
 echo "err_pct = $&err"
 echo "cm_drift_mv = $&drift"
 echo "t_settle_ns = $&tsettle"
+
+* the +FS hold as a small file for the datasheet's step response
+let window_first = length(time) - mean(time ge 1990n)*length(time)
+let window_last = mean(time le 2026n)*length(time) - 1
+let window_time = time[window_first,window_last]
+let window_vdiff = vdiff[window_first,window_last]
+let window_error = bandpos[window_first,window_last]
+set tranplot = $curplot
+setplot new
+let time_ns = {$tranplot}.window_time*1e9
+let vdiff_v = {$tranplot}.window_vdiff
+let error_share = {$tranplot}.window_error
+set wr_singlescale
+wrdata settle_hold.txt vdiff_v error_share
 .endc
 .end

@@ -318,12 +318,16 @@ def check_operating_point(values, name):
     return miss
 
 
-def loop_margin(folder, voltage_file, current_file):
+def loop_gain(folder, voltage_file, current_file):
     frequency, tv = read_ratio(Path(folder) / voltage_file)
     frequency_i, ti = read_ratio(Path(folder) / current_file)
     if frequency.size != frequency_i.size or not np.allclose(frequency, frequency_i):
         raise StabError(f"{voltage_file} and {current_file} are on different frequencies")
-    loop = middlebrook(tv, ti)
+    return frequency, middlebrook(tv, ti)
+
+
+def loop_margin(folder, voltage_file, current_file):
+    frequency, loop = loop_gain(folder, voltage_file, current_file)
     margin, unity = phase_margin_deg(frequency, loop)
     return margin, unity, abs(loop[0])
 
