@@ -30,9 +30,11 @@ SAMPLES = 64
 CYCLES = 29
 SETTLE_BAND = 1e-3
 
-# The settling bench's +FS hold: clk falls at 2000 ns, and its band search stops at 2024 ns
-HOLD_START_NS = 2000.0
+# The settling bench's +FS hold. Its clk crosses vdd/2 halfway down a 100 ps edge that starts at
+# 2000 ns, which is where the bench starts its settling time, and its band search stops at 2024 ns.
+HOLD_START_NS = 2000.05
 HOLD_END_NS = 2024.0
+
 SWEEP_COLUMNS = ["frequency_mhz", "amplitude_vpp", "thd_dbc", "sfdr_dbc", "corner"]
 
 # 640 by 400 pixels
@@ -201,7 +203,7 @@ def plot_spectrum(folder, corner, target):
     axis.set_ylabel("power (dBc)")
     axis.set_title(
         f"Output spectrum at {corner}, 64 held samples, 9.0625 MHz at 20 MS/s\n"
-        f"THD {thd_dbc(record, CYCLES):.2f} dBc, SFDR {sfdr_dbc(record, CYCLES):.2f} dB "
+        f"THD {thd_dbc(record, CYCLES):.2f} dBc, SFDR {sfdr_dbc(record, CYCLES):.2f} dBc "
         "(harmonic orders in red)",
         fontsize=9,
     )
@@ -217,14 +219,14 @@ def plot_settle(runs, target):
         settle = settling_time_ns(time_ns, error, HOLD_START_NS, HOLD_END_NS)
         top.plot(into_hold, vdiff, linewidth=1.2, label=corner)
         bottom.semilogy(into_hold, np.maximum(error, 1e-6) * 100, linewidth=1.2,
-                        label=f"{corner}, within 0.1 % after {settle:.1f} ns")
+                        label=f"{corner}, within 0.1 % after {settle:.2f} ns")
 
     top.set_ylabel("outp - outn (V)")
-    top.set_title("Hold-phase step response, +FS hold, clk falls at 2000 ns", fontsize=9)
+    top.set_title("Hold-phase step response, +FS hold, time from the fall of clk", fontsize=9)
     top.legend(fontsize=7)
     bottom.axhline(SETTLE_BAND * 100, color="0.3", linestyle="--", linewidth=0.8)
     bottom.set_ylabel("error (%)")
-    bottom.set_xlabel("time into the hold (ns)")
+    bottom.set_xlabel("time from the fall of clk (ns)")
     bottom.set_ylim(1e-4, 200)
     bottom.legend(fontsize=7)
     for axis in (top, bottom):

@@ -31,6 +31,8 @@ The drawn core, 309.7 by 473.5 um, with the two Cs arrays and the hold load on t
 
 ## Results
 
+doc/datasheet.md is the first cut of the datasheet, with its curves from `make datasheet`.
+
 Every figure below comes from run full5: one `signoff run signoff/kraal_hold.toml` on a clean clone
 of commit b4659aa, after `make layout extract`, at the five corners of the specification (tt; ss
 at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). In that run sh_core is its drawn
@@ -132,7 +134,7 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
 | kraalhold/ | the THD, loop-gain and noise-split measurements and the finger merge of the extraction, with their tests in tests/ |
 | layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
-| scripts/ | the script that renders the layout picture (`make layout-png`) |
+| scripts/ | the scripts that render the layout picture (`make layout-png`) and the datasheet's curves (`make datasheet`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | architecture, layout, design review, failures, review runs, crossings |
+| doc/ | architecture, layout, design review, failures, review runs, crossings, datasheet |
