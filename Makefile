@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
 TT_BENCHES := func thd settle stab power noise startup
 
-.PHONY: run check test signoff pending review layout extract layout-png crossings datasheet
+.PHONY: run check test signoff pending review layout extract layout-png crossings datasheet model-sweep
 
 # whole circuit at the typical corner
 run: layout extract
@@ -82,7 +82,7 @@ crossings:
 # The runs are sequential and the target stops at the first one that fails.
 DATASHEET_RUNS := thd:tt thd:ss_cold settle:ff_hot settle:ss_cold stab:ff_cold noise:ff_hot
 
-datasheet: layout extract
+datasheet: layout extract model-sweep
 	@rm -rf build/datasheet; mkdir -p build/datasheet; \
 	for run in $(DATASHEET_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; folder=build/datasheet/$$bench.$$corner; \
@@ -97,3 +97,13 @@ datasheet: layout extract
 	  cp build/signoff/kraal_hold.sim.$$bench/spec/$$bench/$$corner/*.txt $$folder/; \
 	done
 	PYTHONPATH=. python3 scripts/datasheet_plots.py --runs build/datasheet --out doc/datasheet
+
+# THD of the Python model over input frequency and amplitude at its worst corner, outside CI.
+# signoff sim exits 1 there because the stretch row sfdr_model is missed, so the target goes on
+# to the sweep, which fails by itself when the run left no parameter file.
+SWEEP_CORNER := ss_cold
+SWEEP_PARAMETERS := build/signoff/kraal_hold.sim.model/spec/model/$(SWEEP_CORNER)/parameters.txt
+
+model-sweep: layout extract
+	-signoff sim $(MAIN) model --corner $(SWEEP_CORNER)
+	python3 -m kraalhold.model $(SWEEP_PARAMETERS) --corner $(SWEEP_CORNER) --out build/model/thd_sweep.csv

@@ -24,7 +24,7 @@ SCALARS = {
     "vdd_v": "supply",
     "temp_c": "temperature",
     "vic_v": "input common mode",
-    "vcmo_v": "output common mode",
+    "vcm_out_v": "output common mode in hold",
     "r_source_ohm": "source resistance, each side",
     "r_bottom_ohm": "bottom-plate switch at vcmx",
     "cs_p_f": "sampling capacitance, input plate to summing node, p side",
@@ -177,7 +177,7 @@ def capacitor_mismatch(parameters):
 
 
 def half_circuit_terms(parameters):
-    """s, t and delta of  vd (s + 1/A) = t vid - delta (vcmo - vic).
+    """s, t and delta of  vd (s + 1/A) = t vid - delta (vcm_out - vic).
 
     The differential gain t/s is even in the mismatch between the halves, because swapping
     the halves swaps the sign of vd and vid alike; the mismatch shows as the offset delta.
@@ -189,18 +189,31 @@ def half_circuit_terms(parameters):
     return s, t, delta
 
 
-def open_loop_gain(parameters, vd):
-    """A over the output swing: 1/A is a parabola through the three gain points."""
+def incremental_gain(parameters, vd):
+    """The OTA's small-signal gain over the output swing: 1/A is a parabola through the three gain points."""
+    return 1 / np.maximum(np.polyval(inverse_gain_coefficients(parameters), vd), 1e-300)
+
+
+def inverse_gain_coefficients(parameters):
     inverse = np.array([1 / parameters["a0_lo"], 1 / parameters["a0_mid"], 1 / parameters["a0_hi"]])
-    coefficients = np.polyfit([-0.6, 0.0, 0.6], inverse, 2)
-    value = np.polyval(coefficients, vd)
+    return np.polyfit([-0.6, 0.0, 0.6], inverse, 2)
+
+
+def open_loop_gain(parameters, vd):
+    """Large-signal gain vd / (input needed), the chord of the incremental gain from 0 to vd.
+
+    The input needed for vd is the integral of 1/A over the swing, so the chord's 1/A is the
+    parabola's mean from 0 to vd: c0 + c1 vd / 2 + c2 vd^2 / 3.
+    """
+    quadratic, linear, constant = inverse_gain_coefficients(parameters)
+    value = constant + linear * vd / 2 + quadratic * np.asarray(vd) ** 2 / 3
     return np.where(value > 0, 1 / np.maximum(value, 1e-300), np.inf)
 
 
 def static_hold(parameters, sampled):
     """Held differential output once settled, with finite A(vd), Cp and the halves' mismatch."""
     s, t, delta = half_circuit_terms(parameters)
-    offset_drive = delta * (parameters["vcmo_v"] - parameters["vic_v"])
+    offset_drive = delta * (parameters["vcm_out_v"] - parameters["vic_v"])
     vd = (t * sampled - offset_drive) / s
     for _ in range(50):
         gain = open_loop_gain(parameters, vd)
@@ -356,7 +369,7 @@ def figures(parameters):
         "charge_gain": t / s,
         "cp_f": summing_node_parasitic_f(parameters),
         "cs_mismatch_pct": 100 * capacitor_mismatch(parameters),
-        "offset_model_mv": -1e3 * delta * (parameters["vcmo_v"] - parameters["vic_v"]) / s,
+        "offset_model_mv": -1e3 * delta * (parameters["vcm_out_v"] - parameters["vic_v"]) / s,
         "a0_mid_db": 20 * math.log10(parameters["a0_mid"]),
         "a0_lo_db": 20 * math.log10(parameters["a0_lo"]),
         "a0_hi_db": 20 * math.log10(parameters["a0_hi"]),

@@ -47,19 +47,27 @@ vopen open 0 0
 """
 
 # Each core is in its hold configuration (p2 closed, p1 and p1a open) unless said. Its summing
-# nodes and vcmfb are driven by bench sources, so the OTA is measured open loop. The summing
-# nodes' drive is limited to +-50 mV, since without the limit the operating point of the
-# +-0.6 V points found a solution with the summing nodes far below ground.
+# nodes and vcmfb are driven by bench sources, so the OTA is measured open loop, at the input and
+# output common modes that the whole circuit holds at that level (the SC CMFB leaves the output
+# common mode tens of millivolts off vcmo). The outputs carry what they carry in hold: the flip
+# switches, the open input switches to a source at the level's input, and the next stage, whose
+# leakage at 125 C takes a quarter of the gain at ff_hot. The summing nodes' drive is limited to
+# +-50 mV, since without the limit the operating point of the +-0.6 V points found a solution
+# with the summing nodes far below ground.
 GAIN_POINT = """
-* gain point {name}: slow servo on the differential output
-xc{name} vdd 0 vcmx vcmx vcmo vcmo out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+* gain point {name}: slow servo on the differential output, which carries its hold-phase load
+xc{name} vdd 0 in{name}p in{name}n ap{name} an{name} out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+xf{name} vdd 0 ap{name} an{name} out{name}p out{name}n open closed closed open sh_flip
+xn{name} vdd 0 out{name}p out{name}n closed open closed open half nextstage
+vi{name}p in{name}p 0 {in_p}
+vi{name}n in{name}n 0 {in_n}
 vd{name} vd{name} vs{name} dc 0 ac 1
 bsv{name} sd{name} 0 v = 1000*({target} - (v(out{name}p) - v(out{name}n)))
 rsv{name} sd{name} vs{name} 1g
 csv{name} vs{name} 0 1
-bxp{name} xc{name}.xp 0 v = v(vcmx) - 0.05*tanh(10*v(vd{name}))
-bxn{name} xc{name}.xn 0 v = v(vcmx) + 0.05*tanh(10*v(vd{name}))
-bcm{name} xc{name}.vcmfb 0 v = v(vbn) + 0.4*tanh(2500*(0.5*(v(out{name}p) + v(out{name}n)) - v(vcmo)))
+bxp{name} xc{name}.xp 0 v = {in_cm} - 0.05*tanh(10*v(vd{name}))
+bxn{name} xc{name}.xn 0 v = {in_cm} + 0.05*tanh(10*v(vd{name}))
+bcm{name} xc{name}.vcmfb 0 v = v(vbn) + 0.4*tanh(2500*(0.5*(v(out{name}p) + v(out{name}n)) - {out_cm}))
 """
 
 GAIN_CONTROL = """
@@ -70,7 +78,7 @@ let vcmo_v = v(vcmo)
 let out_mid = v(outmidp) - v(outmidn)
 let out_hi = v(outhip) - v(outhin)
 let out_lo = v(outlop) - v(outlon)
-let cm_mid = (v(outmidp) + v(outmidn))/2 - vcmo_v
+let cm_mid = (v(outmidp) + v(outmidn))/2
 echo "mp vcmo_v $&vcmo_v"
 echo "mp out_mid_v $&out_mid"
 echo "mp out_hi_v $&out_hi"
@@ -103,26 +111,19 @@ echo "mp noise_done 1"
 .end
 """
 
-# Outputs, input plates and summing nodes all driven, at the output common mode; the next
+# Outputs, input plates and summing nodes all driven, at the mid level's common modes; the next
 # stage hangs on the outputs. The gain point's vcmfb sets the sinks.
 SHORT_CIRCUIT = """
 xcs vdd 0 vcmx vcmx aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
 xnexts vdd 0 outsp outsn closed open closed open half nextstage
-* quiet copies of vcmo and vcmx, whose own nodes move with the drive
-bcmo xcmo0 0 v = v(vcmo)
-rcmo xcmo0 xcmo 1g
-ccmo xcmo 0 1
-bcmx xcmx0 0 v = v(vcmx)
-rcmx xcmx0 xcmx 1g
-ccmx xcmx 0 1
-vops outsp xcmo dc 0 ac 0
-vons outsn xcmo dc 0 ac 0
-vaps aps xcmo dc 0 ac 0
-vans ans xcmo dc 0 ac 0
+vops outsp 0 dc {out_cm} ac 0
+vons outsn 0 dc {out_cm} ac 0
+vaps aps 0 dc {out_cm} ac 0
+vans ans 0 dc {out_cm} ac 0
 vds vds 0 dc 0 ac 0
-bxps xps 0 v = v(xcmx) - 0.5*v(vds)
+bxps xps 0 v = {in_cm} - 0.5*v(vds)
 vixps xps xcs.xp dc 0
-bxns xns 0 v = v(xcmx) + 0.5*v(vds)
+bxns xns 0 v = {in_cm} + 0.5*v(vds)
 vixns xns xcs.xn dc 0
 bcms xcs.vcmfb 0 v = v(xcmid.vcmfb)
 """
@@ -203,9 +204,18 @@ echo "mp switch_done 1"
 """
 
 
-def gain_points(names=("mid", "hi", "lo")):
-    targets = {"mid": 0, "hi": 0.6, "lo": -0.6}
-    return "".join(GAIN_POINT.format(name=name, target=targets[name]) for name in names)
+GAIN_LEVELS = {"lo": -0.6, "mid": 0.0, "hi": 0.6}
+
+
+def gain_points(common_modes, vic, names=("mid", "hi", "lo")):
+    """Gain points, each at the (output, input) common modes of its level, its source at the level."""
+    return "".join(
+        GAIN_POINT.format(
+            name=name, target=GAIN_LEVELS[name], out_cm=common_modes[name][0], in_cm=common_modes[name][1],
+            in_p=vic + GAIN_LEVELS[name] / 2, in_n=vic - GAIN_LEVELS[name] / 2,
+        )
+        for name in names
+    )
 
 
 # Whole-circuit staircase
@@ -238,7 +248,7 @@ xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(half) v(p2) v(p1a)
+save v(outp) v(outn) v(clk) v(half) v(p2) v(p1a) v(xcore.xp) v(xcore.xn)
 tran 50p {stop}n
 let vdiff = v(outp) - v(outn)
 let k = 0
@@ -246,7 +256,13 @@ while k < {levels}
   let nrise = {first} + {per_level}*k
   meas tran tk when v(clk)=v(half) rise=$&nrise
   meas tran vk find vdiff at=$&tk
-  echo "held $&k $&vk"
+  meas tran opk find v(outp) at=$&tk
+  meas tran onk find v(outn) at=$&tk
+  meas tran xpk find v(xcore.xp) at=$&tk
+  meas tran xnk find v(xcore.xn) at=$&tk
+  let ocm = (opk + onk)/2
+  let xcm = (xpk + xnk)/2
+  echo "held $&k $&vk $&ocm $&xcm"
   let k = k + 1
 end
 
@@ -310,7 +326,9 @@ def run_ngspice(folder, name, deck):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "failed" in line]
+    # gmin and source stepping warn on the way to an operating point; only errors and aborts count
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line
+              or "too small" in line]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice {name} failed (exit {result.returncode}): {(errors or text.splitlines()[-3:])[:2]}")
     return text
@@ -340,14 +358,15 @@ def log_values(text, expected):
 
 
 def held_values(text, count):
+    """Held differential value, output common mode and summing-node common mode of each level."""
     held = {}
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] == "held":
-            if len(fields) != 3:
+            if len(fields) != 5:
                 raise BenchError(f"garbled held line: {line.strip()!r}")
             try:
-                held[int(float(fields[1]))] = float(fields[2])
+                held[int(float(fields[1]))] = [float(field) for field in fields[2:]]
             except ValueError:
                 raise BenchError(f"garbled held line: {line.strip()!r}") from None
     if sorted(held) != list(range(count)):
@@ -384,14 +403,16 @@ def transconductance(table):
     return gm, slew
 
 
-def block_parameters(folder, header, netlist, nextstage, vdd, temp):
+def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes):
     vic = vdd / 2
     common = dict(header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A)
     decks = {
-        "gain": (gain_points() + GAIN_CONTROL,
+        "gain": (gain_points(common_modes, vic) + GAIN_CONTROL,
                  ["vcmo_v", "out_mid_v", "out_hi_v", "out_lo_v", "cm_mid_v", "a0_mid", "a0_hi", "a0_lo"]),
-        "noise": (gain_points(["mid"]) + NOISE_CONTROL, ["out_mid_v", "noise_done"]),
-        "short": (gain_points(["mid"]) + SHORT_CIRCUIT + SHORT_CONTROL.format(probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
+        "noise": (gain_points(common_modes, vic, ["mid"]) + NOISE_CONTROL, ["out_mid_v", "noise_done"]),
+        "short": (gain_points(common_modes, vic, ["mid"])
+                  + SHORT_CIRCUIT.format(out_cm=common_modes["mid"][0], in_cm=common_modes["mid"][1])
+                  + SHORT_CONTROL.format(probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                   ["c_sum_p_f", "c_sum_n_f", "cs_p_f", "cs_n_f", "c_out_sum_p_f", "c_out_sum_n_f",
                    "c_load_p_f", "c_load_n_f"]),
         "switches": (SWITCHES.format(vic=vic) + SWITCH_CONTROL.format(
@@ -403,7 +424,8 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp):
         deck = HEAD.format(title=name, **common) + body
         found = log_values(run_ngspice(folder, name, deck), expected)
         values.update({key: value for key, value in found.items() if key not in values})
-    for name, target in (("out_mid_v", 0.0), ("out_hi_v", 0.6), ("out_lo_v", -0.6), ("cm_mid_v", 0.0)):
+    targets = (("out_mid_v", 0.0), ("out_hi_v", 0.6), ("out_lo_v", -0.6), ("cm_mid_v", common_modes["mid"][0]))
+    for name, target in targets:
         if abs(values[name] - target) > TARGET_TOLERANCE_V:
             raise BenchError(f"gain point {name} is {values[name]:.4f} V, off its target {target} V")
 
@@ -416,7 +438,7 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp):
         "vdd_v": vdd,
         "temp_c": temp,
         "vic_v": vic,
-        "vcmo_v": values["vcmo_v"],
+        "vcm_out_v": common_modes["mid"][0],
         "r_source_ohm": SOURCE_OHM,
         "r_bottom_ohm": values["r_bottom_ohm"],
         "cs_p_f": values["cs_p_f"],
@@ -434,7 +456,13 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp):
         "switch": {"v": switch[:, 0], "r_ohm": (switch[:, 1] + switch[:, 3]) / 2},
         "noise": {"f_hz": noise[:, 0], "v2_hz": noise[:, 1] ** 2},
     }
-    extra = {"switch_dr_pn_ohm": float(np.max(np.abs(switch[:, 1] - switch[:, 3])))}
+    extra = {
+        "switch_dr_pn_ohm": float(np.max(np.abs(switch[:, 1] - switch[:, 3]))),
+        "vcmo_v": values["vcmo_v"],
+        "vcm_out_lo_v": common_modes["lo"][0],
+        "vcm_out_hi_v": common_modes["hi"][0],
+        "vcm_sum_v": common_modes["mid"][1],
+    }
     return parameters, extra
 
 
@@ -450,11 +478,16 @@ def transistor_staircase(folder, header, netlist, nextstage, vdd):
     )
     text = run_ngspice(folder, "staircase", deck)
     timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done"])
-    held = held_values(text, len(levels))
+    rows = held_values(text, len(levels))
+    held = rows[:, 0]
+    common_modes = {
+        name: tuple(float(np.interp(level, levels, rows[:, column])) for column in (1, 2))
+        for name, level in GAIN_LEVELS.items()
+    }
     for name in ("t_hold_s", "t_track_s"):
         if not 5e-9 < timing[name] < 25e-9:
             raise BenchError(f"{name} is {timing[name] * 1e9:.2f} ns, outside a half period")
-    return levels, held, timing
+    return levels, held, timing, common_modes
 
 
 # Report
@@ -497,7 +530,11 @@ def report(parameters, extra, levels, held, figures):
         "switch_dr_pn_ohm": extra["switch_dr_pn_ohm"],
         "r_bottom_ohm": parameters["r_bottom_ohm"],
         "r_source_ohm": parameters["r_source_ohm"],
-        "vcmo_v": parameters["vcmo_v"],
+        "vcmo_v": extra["vcmo_v"],
+        "vcm_out_v": parameters["vcm_out_v"],
+        "vcm_out_lo_v": extra["vcm_out_lo_v"],
+        "vcm_out_hi_v": extra["vcm_out_hi_v"],
+        "vcm_sum_v": extra["vcm_sum_v"],
         "vic_v": parameters["vic_v"],
         "t_track_ns": 1e9 * parameters["t_track_s"],
         "t_hold_ns": 1e9 * parameters["t_hold_s"],
@@ -528,8 +565,8 @@ def main(argv=None):
         temp = float(os.environ["SIGNOFF_TEMP"])
         nextstage = nextstage_text(arguments.nextstage)
 
-        levels, held, timing = transistor_staircase(folder, header, netlist, nextstage, vdd)
-        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp)
+        levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd)
+        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
         parameters["t_track_s"] = timing["t_track_s"]
         parameters["t_hold_s"] = timing["t_hold_s"]
         model.write_parameters(Path(folder) / "parameters.txt", parameters)

@@ -14,7 +14,7 @@ def design(**changes):
         "vdd_v": 1.8,
         "temp_c": 27.0,
         "vic_v": 0.9,
-        "vcmo_v": 0.953,
+        "vcm_out_v": 0.953,
         "r_source_ohm": 50.0,
         "r_bottom_ohm": 270.0,
         "cs_p_f": 2.6e-12,
@@ -70,8 +70,14 @@ def test_finite_gain_error_is_one_over_beta_a():
 def test_gain_falling_over_the_swing_bends_the_held_values():
     flat = design(a0_lo=1000.0, a0_mid=1000.0, a0_hi=1000.0, gm_s=math.inf)
     bent = design(a0_lo=500.0, a0_mid=1000.0, a0_hi=500.0, gm_s=math.inf)
-    assert model.open_loop_gain(bent, np.array([0.6, 0.0, -0.6])) == pytest.approx([500, 1000, 500])
+    assert model.incremental_gain(bent, np.array([0.6, 0.0, -0.6])) == pytest.approx([500, 1000, 500])
     assert model.staircase_gain_error_pp(bent) < model.staircase_gain_error_pp(flat)
+
+
+def test_large_signal_gain_is_the_chord_of_the_incremental_gain():
+    # 1/A = (1 + (vd/0.6)^2)/1000, so the input needed for 0.6 V is (0.6 + 0.2)/1000
+    bent = design(a0_lo=500.0, a0_mid=1000.0, a0_hi=500.0)
+    assert model.open_loop_gain(bent, np.array([0.6, -0.6, 0.0])) == pytest.approx([0.6 / 0.8e-3, 0.6 / 0.8e-3, 1000])
 
 
 def test_output_coupling_sets_the_charge_gain():

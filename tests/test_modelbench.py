@@ -26,13 +26,20 @@ def test_missing_or_garbled_parameter_lines_fail(text, message):
 
 
 def test_held_values_in_order():
-    text = "held 1 0.3\nheld 0 -0.3\nheld 2 0.6\n"
-    assert list(modelbench.held_values(text, 3)) == [-0.3, 0.3, 0.6]
+    text = "held 1 0.3 0.95 0.36\nheld 0 -0.3 0.94 0.35\nheld 2 0.6 0.96 0.37\n"
+    rows = modelbench.held_values(text, 3)
+    assert list(rows[:, 0]) == [-0.3, 0.3, 0.6]
+    assert list(rows[:, 1]) == [0.94, 0.95, 0.96]
 
 
 def test_missing_held_value_fails():
     with pytest.raises(BenchError, match="expected 0 to 2"):
-        modelbench.held_values("held 0 -0.3\nheld 2 0.6\n", 3)
+        modelbench.held_values("held 0 -0.3 0.9 0.3\nheld 2 0.6 0.9 0.3\n", 3)
+
+
+def test_held_line_without_common_modes_fails():
+    with pytest.raises(BenchError, match="garbled"):
+        modelbench.held_values("held 0 -0.3\n", 1)
 
 
 def test_transconductance_of_a_tanh_pair():
