@@ -5,9 +5,9 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. The last group (N1 to N7) came from
-measurements on the first cut and on the drawn core, and kept the plan's blocks while moving its
-budgets, which the plan allows. Each row names the test or run that
+reading of the plan and are entered here because they held. The last group (N1 to N11) came from
+measurements on the first cut, the drawn core, the model and the planted faults, and kept the
+plan's blocks while moving its budgets, which the plan allows. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
 
@@ -191,3 +191,47 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        clock lines need a new floorplan of the amplifier rows. The budget stands in
        signoff/pending.
      - settle bench (t_settle_ns) on the extracted core, run full5
+   * - N8
+     - The model's known-answer test for the capacitor mismatch was to flip the gain error's sign
+       with the mismatch's sign. In a fully differential stage the gain is even in the mismatch
+       between the halves (swapping the halves swaps vd and vid alike), so the mismatch moves
+       the offset, and the gain only in second order.
+     - low: a test that could never pass
+     - The model carries the mismatch as the offset term delta (vcm_out - vic) / s, and the test
+       checks that a swapped mismatch flips the offset to its known value and leaves the gain
+       error unchanged.
+     - tests/test_model.py (test_swapped_mismatch_flips_the_offset_and_keeps_the_gain_error)
+   * - N9
+     - The model's first gain points measured A0 on a bare core at vcmo, while in hold the SC
+       CMFB holds the outputs 20 to 50 mV lower and the outputs carry the flip switches, the open
+       input switches and the next stage, whose leakage at 125 C takes a quarter of the gain.
+       The model then missed model_gain_error at ff_hot (0.0667 pp), and with the small-signal
+       gain at the swing's ends used as the large-signal gain it overshot at ss_hot.
+     - blocked the model_gain_error row
+     - Gain points at the staircase's own common modes, in the hold-phase load; large-signal gain
+       as the chord of the incremental gain. doc/failures.md gives the runs.
+     - model bench at every corner (model_gain_error row)
+   * - N10
+     - The model stays 0.03 to 0.045 pp short of the transistors' gain error at tt, ss_cold,
+       ff_cold and ff_hot. The settling tail that the settle bench shows at the end of the hold
+       (0.007 to 0.016 %) accounts for part of it; the summing nodes' common mode also moves
+       by about 16 mV over the staircase, through capacitances that differ between the halves
+       and between common and differential mode, which the model does not carry.
+     - low: the row is met at every corner, with ff_cold the closest
+     - None. Both terms would need block runs of their own (a doublet of the hold loop, the
+       summing nodes' common-mode capacitance); the margin is recorded with each run.
+     - model bench at every corner (gain_err_delta_pp)
+   * - N11
+     - Losing the advance of p1a (XPH1's phase and advanced outputs swapped, so the bottom plates
+       open 0.6 ns after the input switches) is caught by no row. The function row reads 2.56 mV
+       at tt against 6 mV, and the THD row -75.0 dBc at tt and -61.9 dBc at ss_cold, against
+       -77.3 and -58.5 dBc with the advance. With a 50 ohm source the input switches' charge
+       mostly returns to the source, and at ss_cold the THD is set by something else than the
+       advance, which this reading shows but does not name.
+     - medium: the technique that sets the design apart is not guarded by a row
+     - None yet; finding what sets the THD at ss_cold comes first. The planted clock-generator
+       fault stretches the advance instead (ld=4 in the delay chain), which takes most of the
+       hold and fails the function row at both slow corners.
+     - tests/faults/advance_delay_4um.patch (function row); the lost advance: ``signoff sim`` on
+       copies with the one-line slip, func at tt on commit a7bb2aa, thd at tt and ss_cold on
+       commit 64dfe68

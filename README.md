@@ -31,53 +31,66 @@ The drawn core, 309.7 by 473.5 um, with the two Cs arrays and the hold load on t
 
 ## Results
 
-doc/datasheet.md is the first cut of the datasheet, with its curves from `make datasheet`.
+doc/datasheet.md is the datasheet, with the model's figures at each corner and the curves of
+`make datasheet`.
 
-Every figure below comes from run full5: one `signoff run signoff/kraal_hold.toml` on a clean clone
-of commit b4659aa, after `make layout extract`, at the five corners of the specification (tt; ss
-at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). In that run sh_core is its drawn
-layout, extracted with its wiring capacitance (doc/layout.md), and the other four blocks
-(sh_flip, sh_clkgen, sh_bias, sh_vcm), which have no layout, are their schematics. signoff's
-table words each row "met on the schematic" and its values.csv names the netlist "schematic",
-although every deck of the run holds sh_core as the extraction (its subcircuit is headed
-"sh_core, extracted by the project") and the function figures equal those of the sh_core
-configuration, which simulates the same netlist. The Source column below gives what the decks
-hold, and signoff/pending keeps the wording as a tool item. The worst corner is named.
+Every figure below comes from run ci1: `.ci/run` with an empty HOME on a clean clone of commit
+64dfe68, which runs `make layout extract` and then `signoff run` on each configuration, at the
+five corners of the specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or
+125 C). In that run sh_core is its drawn layout, extracted with its wiring capacitance
+(doc/layout.md), and the other four blocks (sh_flip, sh_clkgen, sh_bias, sh_vcm), which have no
+layout, are their schematics. signoff's table words each row "met on the schematic" and its
+values.csv names the netlist "schematic", although every deck of the run holds sh_core as the
+extraction (its subcircuit is headed "sh_core, extracted by the project"). The Source column below
+gives what the decks hold, and signoff/pending keeps the wording as a tool item. The worst corner
+is named.
 
-signoff ended run full5 with SIGNOFF FAIL, for two items: model_gain_error, which has no bench
-yet and stands in signoff/pending, and the pending row of the noise row, which nothing failed
-under any more and which has since been removed. With that row gone the only failing item is on
-the pending list, and CI on a clean clone of commit 9375c19 (15 minutes 9 seconds with an empty
-HOME) ended SIGNOFF OPEN for this configuration, with the same figures but for function (0.698 against
-0.708 mV) and thd (-85.49 against -85.67 dBc) at ff_cold, and SIGNOFF PASS for sh_core. The circuit is not signed off.
+signoff ended run ci1 with SIGNOFF PASS on both configurations, signoff/kraal_hold.toml and
+signoff/sh_core.toml. Every row of the specification is met but the stretch row sfdr_model, which
+signoff prints and which gates nothing.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.644 mV | tt | extracted core, full5 | met |
-| function, the same at every corner | at most 6 mV | 1.149 mV | ff_hot | extracted core, full5 | met |
-| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.54 dBc (tt -77.3) | ss_cold | extracted core, full5 | met |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0161 % | ff_hot | extracted core, full5 | met |
-| phase_margin, hold-phase differential loop | at least 60 deg | 80.1 deg | ff_cold | extracted core, full5 | met |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 84.8 deg | ss_cold | extracted core, full5 | met |
-| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.25 mV (schematic: 1.21 mV, commit b4659aa) | tt | extracted core, full5 | met |
-| power, bias reference included | at most 4 mW | 3.19 mW | tt | extracted core, full5 | met |
-| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 112.4 uV (tt 92.8) | ff_hot | extracted core, full5 | met |
-| startup, supply ramp to first good held sample | at most 5 us | 2.43 us | ss_cold | extracted core, full5 | met |
-| model_gain_error, model against transistors | at most 0.05 pp | none | none | none | **not measured**: no model yet, in signoff/pending |
-| sfdr_model (stretch) | at least 66 dBc | none | none | none | not measured: no model yet |
-| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0022 mV | ff_hot | extracted core, full5 | met |
+| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.644 mV | tt | extracted core | met |
+| function, the same at every corner | at most 6 mV | 1.149 mV | ff_hot | extracted core | met |
+| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.54 dBc (tt -77.3) | ss_cold | extracted core | met |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0161 % | ff_hot | extracted core | met |
+| phase_margin, hold-phase differential loop | at least 60 deg | 80.1 deg | ff_cold | extracted core | met |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 84.8 deg | ss_cold | extracted core | met |
+| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.25 mV (schematic: 1.21 mV, commit b4659aa) | tt | extracted core | met |
+| power, bias reference included | at most 4 mW | 3.19 mW | tt | extracted core | met |
+| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 112.4 uV (tt 92.8) | ff_hot | extracted core | met |
+| startup, supply ramp to first good held sample | at most 5 us | 2.43 us | ss_cold | extracted core | met |
+| model_gain_error, model against transistors, hold-phase gain error | at most 0.05 pp | 0.045 pp | ff_cold | model (parameters from block runs on the extracted core) against the extracted core | met |
+| sfdr_model (stretch), 9.0625 MHz at 20 MS/s | at least 66 dBc | 64.2 dBc (tt 93.6) | ss_cold | model | **missed**; gates nothing |
+| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0022 mV | ff_hot | extracted core | met |
 
 The specification asks for offset on the schematic; the configuration simulates the extracted
 core for every row, and the schematic's figure, from
 `signoff sim signoff/kraal_hold.toml offset --corner tt --schematic` (30 fixed-seed samples),
 is given beside it. The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds the output noise from a .noise of the hold phase to the noise across the sampling
-capacitors from a .noise of the sampling phase.
+capacitors from a .noise of the sampling phase. Every figure of the rows that run full5 (commit
+b4659aa) measured is the same in ci1.
+
+The model (kraalhold/model.py) is numpy only, one function a term: sampling through the source
+and the input switch's resistance R_on(v), kT/C, the capacitor mismatch between the halves, the
+summing node's parasitic capacitance and beta, the OTA's gain over the output swing, hold-phase
+settling with slewing, and the OTA's noise from .noise. The model bench
+(`python3 -m kraalhold.modelbench`, bench model) runs at every corner. It first runs a nine-level
+staircase on the whole circuit, as the function row does, for the transistors' own gain error,
+the clock phases and the common modes that the circuit holds. It then simulates the blocks it
+lists (the extracted sh_core with sh_flip, sh_bias and sh_vcm) for every parameter, writes them
+to parameters.txt in its run folder, and prints them beside the model's figures. Its gain error
+lies 0.011 (ss_hot) to 0.045 pp (ff_cold) from the transistors'. At ss_cold the model's SFDR is
+64.2 dBc, set by the input switch's resistance change, and the THD bench gives -58.5 dBc there:
+the model is kinder than the transistors, and its THD sweep over input frequency and amplitude
+(`make model-sweep`, in the datasheet) is no row.
 
 Our own budgets, which are not rows: power 3.19 mW at tt against 3.3 mW and phase margin 80.1 deg
-against 65 deg (extracted core, full5); A0 61.6 dB at vcmo +- 0.3 V at ss_hot against 60 dB
+against 65 deg (extracted core, ci1); A0 61.6 dB at vcmo +- 0.3 V at ss_hot against 60 dB
 (schematic, review run). Settling to 0.1 % within 15 ns of the hold's start at ss_cold is
-**missed** on the extracted core, at 16.7 ns (17.6 ns at ss_hot; full5), where the schematic takes
+**missed** on the extracted core, at 16.7 ns (17.6 ns at ss_hot; ci1), where the schematic takes
 12.6 ns: the core's wiring capacitance slows the hold loop. It stands in signoff/pending, and
 doc/failures.md gives the analysis.
 
@@ -93,6 +106,32 @@ NMOS sinks 51.8 % and the input pair 19.0 % of 98.7 uV and a noise factor of 5.2
 crossings of the ranges (doc/crossings.md) every row is met on the schematic, and the noise, THD
 and settling rows are also met on the extracted core at the crossing where each came closest.
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
+must turn a passing item into a failing one. In run ci1 all four were caught (kraal_hold 3 of 3,
+sh_core 1 of 1). The figures with and without each fault are from `signoff sim` on copies of the
+project at the commits named.
+
+| Patch | Slip | Caught by | Without | With |
+|---|---|---|---|---|
+| advance_delay_4um | sh_clkgen: the sampling phase's delay chain at ld=4 instead of 0.4, so p1 falls 14 to 20 ns after p1a and the hold loses most of its time | function | 0.581 mV at ss_cold, 0.765 mV at ss_hot | 289.6 and 280.4 mV (commit a7bb2aa) |
+| output_short_on_p2 | sh_flip: the output short on p2 and p2b, copied from the flip switches | function_tt | 0.644 mV | 135.8 mV (commit a7bb2aa) |
+| bias_mirror_double | sh_bias: the vbp mirror XM1 8 um wide instead of 4 um, so every OTA current doubles | power | 3.19 mW | 6.45 mW (commit a7bb2aa) |
+| cascode_wrong_fold | layout: the n-side NMOS cascode's source on foldp | lvs (signoff/sh_core.toml) | match | mismatch |
+
+The bias fault also moves the model's figures. At tt the model bench gives, without and with it:
+gm 5.85 and 10.06 mS, largest output current 278 and 588 uA, A0 68.9 and 65.2 dB at vd = 0,
+settling time constant 1.96 and 1.16 ns, the model's gain error -0.041 and -0.057 pp against the
+transistors' -0.074 and -0.103 pp, and SFDR 93.6 and 89.7 dBc (without: run ci1; with:
+`signoff sim signoff/kraal_hold.toml model --corner tt` on a copy of commit a7bb2aa with the model
+bench's files and bench entry of commit 64dfe68 and the patch applied).
+The clock fault is caught at the slow corners only (0.539 mV at ff_cold and 1.447 mV at ff_hot with
+it). A lost advance, with p1a opening after p1, is caught by no row (doc/design_review.rst, N11).
+
+kraal-hold has no synthesizable logic (the clock generator is transistors), so it has no logic
+bench and no OpenROAD flow.
+
 ## Commands
 
 ```
@@ -107,7 +146,11 @@ redraws doc/sh_core_layout.png. `make run` and `make check` build the layout and
 first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
 swing at both slow corners, the noise split at ff_hot), whose results are kept in
 doc/review_runs.md. `make crossings` runs seven benches at the six crossings of
-review/crossings.toml, outside CI, and doc/crossings.md keeps the figures.
+review/crossings.toml, outside CI, and doc/crossings.md keeps the figures. `make model-sweep`
+runs the model bench at ss_cold and then the model's THD over input frequency and amplitude from
+its parameters (build/model/thd_sweep.csv), and `make datasheet` makes that sweep and the runs
+behind the datasheet's curves, then redraws doc/datasheet/ with scripts/datasheet_plots.py. Both
+are outside CI.
 
 The project needs these tools, which come with the machine image: ngspice 45, Magic, Netgen,
 KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff
@@ -132,7 +175,7 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 |---|---|
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
-| kraalhold/ | the THD, loop-gain and noise-split measurements and the finger merge of the extraction, with their tests in tests/ |
+| kraalhold/ | the Python model and its bench, the THD, loop-gain and noise-split measurements and the finger merge of the extraction, with their tests in tests/ |
 | layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
 | scripts/ | the scripts that render the layout picture (`make layout-png`) and the datasheet's curves (`make datasheet`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |

@@ -168,3 +168,45 @@ and with `signoff sim signoff/kraal_hold.toml settle --corner ss_cold --schemati
 b4659aa (schematic), stab at ss_cold the same way, and the full5 settle deck at ss_cold rerun
 with ngspice on copies of its netlist with each group of wiring capacitors removed, outside the
 project.
+
+## Model gain points far from their targets
+
+Symptom: the first block run of the model bench put the summing nodes and vcmx below ground (vcmo
+read -0.86 V) and the gain points at 0.06 V where 0.6 V was asked, with open-loop gains near 1.
+Cause: the bench drives each OTA's summing nodes from a slow servo on the output. With the drive
+unlimited, the operating point of the +-0.6 V points found a solution in which the servo pulled
+the summing nodes far below ground and forward-biased the switch junctions on vcmx. Fix: the drive
+is limited to +-50 mV by a tanh, and the gain is taken from the AC voltage between the summing
+nodes, not from the servo's own node. Run: `signoff sim signoff/kraal_hold.toml model --corner tt`
+on the first cut of kraalhold/modelbench.py (not committed) and again after the fix.
+
+## Model capacitances moved by their own reference
+
+Symptom: the model bench measured 2.25 and 2.95 pF for the two sampling capacitors and -7.1 pF of
+load, where the layout holds about 2.6 pF a side. Cause: the short-circuit core took its output and
+summing-node levels from sources that copied v(vcmo) and v(vcmx), and those divider nodes move with
+the 1 MHz drive, so every drive carried a common-mode part into both summing nodes. The load's
+sign was also taken the wrong way round. Fix: the levels are constants from the transistor
+staircase, and the load is the current out of the driving source. Run: the short deck at tt, run
+by hand in the model bench's run folder, before and after.
+
+## Model gain error apart from the transistors at ff_hot
+
+Symptom: model_gain_error missed its limit at ff_hot with 0.0667 pp (model -0.068, transistors
+-0.135 pp), while it held at the other corners. Cause: the gain points measured A0 on a bare core
+with the output common mode at vcmo. In hold the SC CMFB holds the outputs 20 to 50 mV below vcmo,
+and the outputs carry the flip switches, the open input switches and the next stage, whose
+leakage at 125 C loads them. A reading of the summing nodes in the staircase gave the OTA 1225 of
+gain in the circuit at ff_hot, against 1550 to 1800 at the gain points. The same gain points with
+the hold-phase load gave 1154 to 1336, and without the next stage 1343 to 1579. A staircase with
+twice the hold time moved the transistors' gain error only from -0.135 to -0.128 pp, so the gap
+was static and not settling. Fix: each gain point sits at the input and output common modes that
+the staircase holds at its level, with the flip switches, the input switches open to a source at
+that level, and the next stage on its outputs. A second change takes the large-signal gain as the
+chord of the incremental gain (1/A averaged from 0 to vd), since the three points give the
+small-signal gain, which falls fastest at the swing's ends; without it the model gave -0.141 pp
+at ss_hot against -0.096 pp on the transistors. Runs: `signoff sim ... model --corner C` at every
+corner on the uncommitted steps in clones of the project: first cut ff_hot 0.0667 pp; with the
+common modes ff_hot 0.0539 and ss_hot 0.0512 pp; with the hold-phase load all five met, ss_hot
+0.0451 pp the worst; with the chord, recomputed from the same runs' parameter files, ff_cold
+0.045 pp the worst and ss_hot 0.011 pp.
