@@ -162,6 +162,14 @@ def feedback_factors(parameters):
     return sides
 
 
+def mean_beta(parameters):
+    return sum(side[0] for side in feedback_factors(parameters).values()) / 2
+
+
+def mean_feedback_capacitance_f(parameters):
+    return sum(parameters[f"cs_{side}_f"] + parameters[f"c_out_sum_{side}_f"] for side in ("p", "n")) / 2
+
+
 def summing_node_parasitic_f(parameters):
     """Cp: what the summing node carries besides the feedback capacitance, mean of both sides."""
     parasitic = [
@@ -228,10 +236,7 @@ def static_hold(parameters, sampled):
 
 def load_capacitance_f(parameters):
     """Load of one output while the loop settles: its own load and the feedback network's series part."""
-    beta = feedback_factors(parameters)
-    cf = sum(parameters[f"cs_{side}_f"] + parameters[f"c_out_sum_{side}_f"] for side in ("p", "n")) / 2
-    beta_mean = (beta["p"][0] + beta["n"][0]) / 2
-    return parameters["c_load_f"] + cf * (1 - beta_mean)
+    return parameters["c_load_f"] + mean_feedback_capacitance_f(parameters) * (1 - mean_beta(parameters))
 
 
 def settling_residual(parameters, final):
@@ -240,15 +245,14 @@ def settling_residual(parameters, final):
     Each output starts the hold near the common mode and heads for half the final differential
     value. The OTA gives gm times beta times the error, up to the slew current.
     """
-    beta = sum(side[0] for side in feedback_factors(parameters).values()) / 2
+    beta = mean_beta(parameters)
     load = load_capacitance_f(parameters)
     gm = parameters["gm_s"]
     if math.isinf(gm):
         return np.zeros_like(final)
     tau = load / (beta * gm)
     # the flip shares the output's charge with the feedback network's series capacitance
-    cf = sum(parameters[f"cs_{side}_f"] + parameters[f"c_out_sum_{side}_f"] for side in ("p", "n")) / 2
-    jump = cf * (1 - beta) / load
+    jump = mean_feedback_capacitance_f(parameters) * (1 - beta) / load
     error = np.abs(final / 2) * (1 - jump)
     linear_limit = parameters["i_slew_a"] / (gm * beta)
     slew_time = np.where(error > linear_limit, (error - linear_limit) * load / parameters["i_slew_a"], 0.0)
@@ -287,7 +291,7 @@ def staircase_gain_error_pp(parameters, levels=STAIRCASE_LEVELS):
 def ota_output_noise_v2(parameters):
     """Hold-phase output noise of the OTA: its input-referred density through 1/beta and the closed loop."""
     table = parameters["noise"]
-    beta = sum(side[0] for side in feedback_factors(parameters).values()) / 2
+    beta = mean_beta(parameters)
     bandwidth = beta * parameters["gm_s"] / (2 * math.pi * load_capacitance_f(parameters))
     response = 1 / (1 + (table["f_hz"] / bandwidth) ** 2)
     density = table["v2_hz"] * response / beta**2

@@ -3,14 +3,13 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kraalhold import model
+from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
 
 SOURCE_OHM = 50
 BIAS_A = 20e-6
@@ -25,7 +24,7 @@ FIRST_READ_RISE = 41
 PERIODS_PER_LEVEL = 2
 
 
-class BenchError(RuntimeError):
+class BenchError(SpiceError):
     pass
 
 
@@ -307,33 +306,6 @@ def staircase_sources(vdd, levels):
 
 # Running
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
-
-def nextstage_text(path):
-    """The next stage's subcircuit, without its includes, which the netlist already holds."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
-
-
-def run_ngspice(folder, name, deck):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    # gmin and source stepping warn on the way to an operating point; only errors and aborts count
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line
-              or "too small" in line]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice {name} failed (exit {result.returncode}): {(errors or text.splitlines()[-3:])[:2]}")
-    return text
-
-
 def log_values(text, expected):
     """Values of the deck's 'mp NAME VALUE' lines; each expected name exactly once, and finite."""
     values = {}
@@ -377,18 +349,11 @@ def held_values(text, count):
     return values
 
 
-def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise BenchError(f"{path.name} holds {data.shape}, expected {2 * columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a NaN or infinite value")
+def read_table(path, vectors):
+    """A wrdata table of the given number of vectors, each beside its own scale, over at least two points."""
+    data = read_columns(path, 2 * vectors)
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        raise BenchError(f"{Path(path).name} holds {data.shape}, expected {2 * vectors} columns")
     return data
 
 
@@ -422,7 +387,7 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
     values = {}
     for name, (body, expected) in decks.items():
         deck = HEAD.format(title=name, **common) + body
-        found = log_values(run_ngspice(folder, name, deck), expected)
+        found = log_values(run_deck(folder, name, deck), expected)
         values.update({key: value for key, value in found.items() if key not in values})
     targets = (("out_mid_v", 0.0), ("out_hi_v", 0.6), ("out_lo_v", -0.6), ("cm_mid_v", common_modes["mid"][0]))
     for name, target in targets:
@@ -476,7 +441,7 @@ def transistor_staircase(folder, header, netlist, nextstage, vdd):
         levels=len(levels), first=FIRST_READ_RISE, per_level=PERIODS_PER_LEVEL,
         stop=f"{(last_read + 5e-9) * 1e9:.1f}",
     )
-    text = run_ngspice(folder, "staircase", deck)
+    text = run_deck(folder, "staircase", deck)
     timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done"])
     rows = held_values(text, len(levels))
     held = rows[:, 0]
@@ -563,7 +528,7 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
-        nextstage = nextstage_text(arguments.nextstage)
+        nextstage = without_includes(arguments.nextstage)
 
         levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd)
         parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
@@ -572,7 +537,7 @@ def main(argv=None):
         model.write_parameters(Path(folder) / "parameters.txt", parameters)
         parameters = model.read_parameters(Path(folder) / "parameters.txt")
         figures = model.figures(parameters)
-    except (BenchError, model.ModelError, OSError, ValueError) as error:
+    except (SpiceError, model.ModelError, OSError, ValueError) as error:
         print(f"kraalhold.modelbench: error: {error}", file=sys.stderr)
         return 1
     report(parameters, extra, levels, held, figures)

@@ -10,7 +10,6 @@ extracted, whose control gates take their voltage on a net of their own.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,12 +17,13 @@ import numpy as np
 
 from kraalhold.netlist import logical_lines, split_parameters
 from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
+from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
 
 OP_TOLERANCE = 10e-3
 FREQUENCY_SWEEP = "dec 40 1k 10g"
 
 
-class StabError(RuntimeError):
+class StabError(SpiceError):
     pass
 
 
@@ -246,48 +246,19 @@ wrdata ti_cm_sample.txt ti
 """
 
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
-
-def write_deck(folder, header, netlist, vdd, nextstage):
+def deck_text(header, netlist, vdd, nextstage):
     core_break = break_control_net(Path(netlist).read_text())
-    # the netlist already holds the cells that the load's own includes name
-    load = "\n".join(
-        line for line in Path(nextstage).read_text().splitlines() if not line.lower().startswith(".include")
-    )
-    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
-    deck = DECK.format(
+    return DECK.format(
         header=header,
         netlist=netlist,
-        core_break=core_break + "\n" + load + "\n",
+        core_break=core_break + "\n" + without_includes(nextstage) + "\n",
         vdd=vdd,
         half=vdd / 2,
         sweep=FREQUENCY_SWEEP,
     )
-    path = Path(folder) / "stab.sp"
-    path.write_text(deck)
-    return path
 
 
 # Results
-
-def read_columns(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise StabError(f"ngspice wrote no {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StabError(f"{path.name} is garbled: {error}") from error
-    if data.shape[0] == 0 or data.shape[1] < columns:
-        raise StabError(f"{path.name} has {data.shape} values, expected {columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise StabError(f"{path.name} holds a NaN or infinite value")
-    return data
-
 
 def read_ratio(path):
     data = read_columns(path, 3)
@@ -353,13 +324,7 @@ def measure(folder, log_text):
 
 
 def run(folder, header, netlist, vdd, nextstage):
-    deck = write_deck(folder, header, netlist, vdd, nextstage)
-    with open(Path(folder) / "stab.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (Path(folder) / "stab.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise StabError(f"ngspice failed (exit {result.returncode}): {errors[:1] or text.splitlines()[-3:]}")
+    text = run_deck(folder, "stab", deck_text(header, netlist, vdd, nextstage))
     return measure(folder, text)
 
 
@@ -379,7 +344,7 @@ def main(argv=None):
             float(os.environ["SIGNOFF_VDD"]),
             Path(args.nextstage).resolve(),
         )
-    except (StabError, LoopError, OSError, ValueError) as error:
+    except (SpiceError, LoopError, OSError, ValueError) as error:
         print(f"kraalhold.stab: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

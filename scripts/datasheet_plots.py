@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from kraalhold.loopgain import LoopError, phase_margin_deg, unwrapped_phase_deg
-from kraalhold.stab import StabError, loop_gain, read_columns
+from kraalhold.spice import SpiceError, read_columns
+from kraalhold.stab import loop_gain
 from kraalhold.thd import (
     RecordError,
     fundamental_power,
@@ -320,7 +321,7 @@ def main(argv=None):
     for plot in plots:
         try:
             plot()
-        except (DatasheetError, RecordError, StabError, LoopError, OSError) as error:
+        except (DatasheetError, RecordError, SpiceError, LoopError, OSError) as error:
             print(f"datasheet_plots: error: {error}", file=sys.stderr)
             failures += 1
     return 1 if failures else 0

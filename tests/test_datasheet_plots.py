@@ -6,7 +6,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
-from kraalhold.stab import StabError
+from kraalhold.spice import SpiceError
 from kraalhold.thd import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,12 +114,12 @@ def test_settling_past_the_hold_fails(tmp_path):
 
 
 def test_settle_file_faults(tmp_path):
-    with pytest.raises(StabError, match="wrote no"):
+    with pytest.raises(SpiceError, match="wrote no"):
         plots.read_settle(tmp_path / "none.txt")
 
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" 1.99e+03  0.1  0.8\n 1.991e+03  0.1x  0.8\n")
-    with pytest.raises(StabError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         plots.read_settle(garbled)
 
     time_ns, vdiff, error = settle_window()
@@ -128,7 +128,7 @@ def test_settle_file_faults(tmp_path):
         plots.read_settle(backwards)
 
     two_columns = write_rows(tmp_path / "two.txt", time_ns, vdiff)
-    with pytest.raises(StabError, match="expected 3 columns"):
+    with pytest.raises(SpiceError, match="expected 3 columns"):
         plots.read_settle(two_columns)
 
 
@@ -149,14 +149,14 @@ def test_two_levels_add_as_powers(tmp_path):
 
 
 def test_noise_file_faults(tmp_path):
-    with pytest.raises(StabError, match="wrote no"):
+    with pytest.raises(SpiceError, match="wrote no"):
         plots.read_noise(tmp_path / "none.txt")
     falling = write_rows(tmp_path / "falling.txt", np.array([1e4, 1e3]), np.array([1e-8, 1e-8]))
     with pytest.raises(plots.DatasheetError, match="rising"):
         plots.read_noise(falling)
     nan = tmp_path / "nan.txt"
     nan.write_text(" 1e3  1e-8\n 1e4  nan\n")
-    with pytest.raises(StabError, match="NaN"):
+    with pytest.raises(SpiceError, match="NaN"):
         plots.read_noise(nan)
 
 

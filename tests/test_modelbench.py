@@ -3,6 +3,7 @@ import pytest
 
 from kraalhold import modelbench
 from kraalhold.modelbench import BenchError
+from kraalhold.spice import SpiceError
 
 
 def test_parameter_lines_are_read():
@@ -79,7 +80,7 @@ def test_table_with_wrong_columns_fails(tmp_path):
     path.write_text("0.5 16 0.5 16\n0.6 17 0.6 17\n")
     with pytest.raises(BenchError, match="columns"):
         modelbench.read_table(path, 1)
-    with pytest.raises(BenchError, match="wrote no"):
+    with pytest.raises(SpiceError, match="wrote no"):
         modelbench.read_table(tmp_path / "none.txt", 2)
 
 

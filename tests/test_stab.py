@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from kraalhold.spice import SpiceError
 from kraalhold.stab import StabError, break_control_net, check_operating_point, loop_margin, operating_point, read_ratio
 
 CORE = """* The cells
@@ -107,13 +108,13 @@ def test_operating_point_line():
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(StabError, match="wrote no"):
+    with pytest.raises(SpiceError, match="wrote no"):
         read_ratio(tmp_path / "none.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("1e3 0.5 0.1\n2e3 oops 0.1\n")
-    with pytest.raises(StabError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_ratio(garbled)
     nan = tmp_path / "nan.txt"
     nan.write_text("1e3 0.5 0.1\n2e3 nan 0.1\n")
-    with pytest.raises(StabError, match="NaN"):
+    with pytest.raises(SpiceError, match="NaN"):
         read_ratio(nan)

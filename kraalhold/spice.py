@@ -1,0 +1,56 @@
+"""Running an ngspice deck in a run folder, and reading the tables that it writes."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def without_includes(path):
+    """A subcircuit file's text without its .include lines, for decks whose netlist holds those cells."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def run_deck(folder, name, deck):
+    """Write NAME.sp and its .spiceinit, run ngspice on it, and return the text of NAME.log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    # gmin and source stepping warn on the way to an operating point; only errors and aborts count
+    errors = [
+        line for line in text.splitlines()
+        if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line or "too small" in line
+    ]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"ngspice {name} failed (exit {result.returncode}): {(errors or text.splitlines()[-3:])[:2]}")
+    return text
+
+
+def read_columns(path, columns):
+    """A wrdata table with at least one row and at least the given number of columns, all finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path.name} is garbled: {error}") from error
+    if data.shape[0] == 0 or data.shape[1] < columns:
+        raise SpiceError(f"{path.name} has {data.shape} values, expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name} holds a NaN or infinite value")
+    return data

@@ -175,7 +175,7 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 |---|---|
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
-| kraalhold/ | the Python model and its bench, the THD, loop-gain and noise-split measurements and the finger merge of the extraction, with their tests in tests/ |
+| kraalhold/ | the Python model and its bench, the THD, loop-gain and noise-split measurements, the shared ngspice runner and the finger merge of the extraction, with their tests in tests/ |
 | layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
 | scripts/ | the scripts that render the layout picture (`make layout-png`) and the datasheet's curves (`make datasheet`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
