@@ -49,21 +49,21 @@ signoff ended run ci1 with SIGNOFF PASS on both configurations, signoff/kraal_ho
 signoff/sh_core.toml. Every row of the specification is met but the stretch row sfdr_model, which
 signoff prints and which gates nothing.
 
-| Row | Limit | Worst figure | Corner | Source | Status |
-|---|---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.644 mV | tt | extracted core | met |
-| function, the same at every corner | at most 6 mV | 1.149 mV | ff_hot | extracted core | met |
-| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.54 dBc (tt -77.3) | ss_cold | extracted core | met |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0161 % | ff_hot | extracted core | met |
-| phase_margin, hold-phase differential loop | at least 60 deg | 80.1 deg | ff_cold | extracted core | met |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 84.8 deg | ss_cold | extracted core | met |
-| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.25 mV (schematic: 1.21 mV, commit b4659aa) | tt | extracted core | met |
-| power, bias reference included | at most 4 mW | 3.19 mW | tt | extracted core | met |
-| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 112.4 uV (tt 92.8) | ff_hot | extracted core | met |
-| startup, supply ramp to first good held sample | at most 5 us | 2.43 us | ss_cold | extracted core | met |
-| model_gain_error, model against transistors, hold-phase gain error | at most 0.05 pp | 0.045 pp | ff_cold | model (parameters from block runs on the extracted core) against the extracted core | met |
-| sfdr_model (stretch), 9.0625 MHz at 20 MS/s | at least 66 dBc | 64.2 dBc (tt 93.6) | ss_cold | model | **missed**; gates nothing |
-| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0022 mV | ff_hot | extracted core | met |
+| Row | Limit | Worst figure | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.644 mV | tt | extracted core | ci1 | met |
+| function, the same at every corner | at most 6 mV | 1.149 mV | ff_hot | extracted core | ci1 | met |
+| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.54 dBc (tt -77.3) | ss_cold | extracted core | ci1 | met |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0161 % | ff_hot | extracted core | ci1 | met |
+| phase_margin, hold-phase differential loop | at least 60 deg | 80.1 deg | ff_cold | extracted core | ci1 | met |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 84.8 deg | ss_cold | extracted core | ci1 | met |
+| offset, sigma of 30 fixed-seed mismatch samples | at most 4 mV | 1.25 mV (schematic: 1.21 mV) | tt | extracted core (schematic) | ci1 (schematic: `signoff sim ... offset --corner tt --schematic`, commit b4659aa) | met |
+| power, bias reference included | at most 4 mW | 3.19 mW | tt | extracted core | ci1 | met |
+| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 112.4 uV (tt 92.8) | ff_hot | extracted core | ci1 | met |
+| startup, supply ramp to first good held sample | at most 5 us | 2.43 us | ss_cold | extracted core | ci1 | met |
+| model_gain_error, model against transistors, hold-phase gain error | at most 0.05 pp | 0.045 pp | ff_cold | model (parameters from block runs on the extracted core) against the extracted core | ci1 | met |
+| sfdr_model (stretch), 9.0625 MHz at 20 MS/s | at least 66 dBc | 64.2 dBc (tt 93.6) | ss_cold | model | ci1 | **missed**; gates nothing |
+| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.0022 mV | ff_hot | extracted core | ci1 | met |
 
 The specification asks for offset on the schematic; the configuration simulates the extracted
 core for every row, and the schematic's figure, from

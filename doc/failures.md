@@ -210,3 +210,15 @@ corner on the uncommitted steps in clones of the project: first cut ff_hot 0.066
 common modes ff_hot 0.0539 and ss_hot 0.0512 pp; with the hold-phase load all five met, ss_hot
 0.0451 pp the worst; with the chord, recomputed from the same runs' parameter files, ff_cold
 0.045 pp the worst and ss_hot 0.011 pp.
+
+## Model bench stopped by gmin-stepping warnings
+
+Symptom: the model bench failed at ss_hot (staircase) and at ff_hot (short-circuit deck) with
+"Dynamic gmin stepping failed", while the same circuits ran in the other benches. Cause: the
+bench took every log line with "failed" in it for a failed simulation, but ngspice prints that
+warning on its way to an operating point and then finds one by true gmin or source stepping.
+Fix: only lines that start with "error", and "aborted" or "too small", count, and every value
+that the bench reads must still be present and finite. The shared runner, kraalhold.spice, now
+applies that rule to the stability bench too, which had looked for error lines alone. Runs:
+`signoff sim signoff/kraal_hold.toml model --corner ss_hot` and `--corner ff_hot` on the
+uncommitted first cut, then again after the fix, which met the row at both.
