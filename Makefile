@@ -2,13 +2,23 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
-TT_BENCHES := func thd settle stab power noise startup
+TT_BENCHES := func thd settle stab model power noise startup holdiso
 
 .PHONY: run check test signoff pending review layout extract layout-png crossings datasheet model-sweep
 
-# whole circuit at the typical corner
+# Whole circuit at the typical corner, the benches side by side on the machine's cores. Each bench
+# has its own run folder and ngspice runs one thread, so the target takes about as long as its
+# longest bench. Logs go to build/run/BENCH.log and are printed in order at the end.
 run: layout extract
-	@for bench in $(TT_BENCHES); do signoff sim $(MAIN) $$bench --corner tt || exit 1; done
+	@rm -rf build/run; mkdir -p build/run; \
+	printf '%s\n' $(TT_BENCHES) | xargs -P $$(nproc) -I{} sh -c \
+	  'signoff sim $(MAIN) {} --corner tt > build/run/{}.log 2>&1; echo $$? > build/run/{}.status'; \
+	failed=""; \
+	for bench in $(TT_BENCHES); do \
+	  echo "== $$bench"; cat build/run/$$bench.log; \
+	  if [ "$$(cat build/run/$$bench.status)" != 0 ]; then failed="$$failed $$bench"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make run failed:$$failed"; exit 1; fi
 
 check: test signoff pending
 

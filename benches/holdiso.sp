@@ -8,9 +8,17 @@ vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
 ibias vdd ibias 20u
 
-* +FS throughout, except -FS from 2103 to 2130 ns, inside the hold that starts at 2100 ns
-vsp srcp 0 pwl(0 {vdd/2+0.3} 2103n {vdd/2+0.3} 2103.1n {vdd/2-0.3})
-vsn srcn 0 pwl(0 {vdd/2-0.3} 2103n {vdd/2-0.3} 2103.1n {vdd/2+0.3})
+* Lead-in: the still held value is read at clock rise lead, counted from the operating point.
+* The times below are written for rise 42 and move with the lead-in by sh. The study of this
+* lead-in is in the datasheet's section on bench lead-ins.
+.param lead = 15
+.param sh = {(lead - 42)*50n}
+.csparam sh = {sh}
+
+* +FS throughout, except -FS from 2103 ns + sh to the end, inside the hold that starts at
+* 2100 ns + sh
+vsp srcp 0 pwl(0 {vdd/2+0.3} {2103n+sh} {vdd/2+0.3} {2103.1n+sh} {vdd/2-0.3})
+vsn srcn 0 pwl(0 {vdd/2-0.3} {2103n+sh} {vdd/2-0.3} {2103.1n+sh} {vdd/2+0.3})
 rsp srcp inp 50
 rsn srcn inn 50
 
@@ -24,14 +32,18 @@ xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
 save v(outp) v(outn) v(clk) v(half) v(xdut.p1)
-tran 50p 2130n
+let tstop = 2130e-9 + sh
+tran 50p $&tstop
 let vdiff = v(outp) - v(outn)
-meas tran tstill when v(clk)=v(half) rise=1 td=2060n
+let t1 = 2060e-9 + sh
+meas tran tstill when v(clk)=v(half) rise=1 td=$&t1
 meas tran vstill find vdiff at=$&tstill
-meas tran tmoved when v(clk)=v(half) rise=1 td=2110n
+let t1 = 2110e-9 + sh
+meas tran tmoved when v(clk)=v(half) rise=1 td=$&t1
 meas tran vmoved find vdiff at=$&tmoved
-meas tran topen when v(xdut.p1)=v(half) fall=1 td=2090n
-let margin = (2103e-9 - topen)*1e9
+let t1 = 2090e-9 + sh
+meas tran topen when v(xdut.p1)=v(half) fall=1 td=$&t1
+let margin = (2103e-9 + sh - topen)*1e9
 let err = abs(vmoved - vstill)*1000
 echo "step_after_p1_ns = $&margin"
 meas tran cps find v(outp) at=$&tstill

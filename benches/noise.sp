@@ -14,6 +14,13 @@ vsn srcn 0 {vdd/2}
 rsp srcp inp 50
 rsn srcn inn 50
 
+* Lead-in: the transient reads the sampling phase that follows clock rise lead and the hold after
+* it, counted from the operating point. The times below are written for rise 41 and move with
+* the lead-in by sh. The study of this lead-in is in the datasheet's section on bench lead-ins.
+.param lead = 14
+.param sh = {(lead - 41)*50n}
+.csparam sh = {sh}
+
 * DC value low, so the operating points hold unless altered
 vclk clksrc 0 dc 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 rclk clksrc clk 50
@@ -36,22 +43,31 @@ bsamp sampled 0 v = v(xdut.ap) - v(xdut.xcore.xp) - v(xdut.an) + v(xdut.xcore.xn
 
 .control
 save v(outp) v(outn) v(vdd) v(xdut.ap) v(xdut.an) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmfb) v(sampled)
-tran 50p 2070n
+let tstop = 2070e-9 + sh
+let th = 2069e-9 + sh
+let ts = 2045e-9 + sh
+let tearly = 1919e-9 + sh
+tran 50p $&tstop
 let d_vcmfb_outn = v(xdut.xcore.vcmfb) - v(outn)
 let d_vcmfb_outp = v(xdut.xcore.vcmfb) - v(outp)
 let d_xn_an = v(xdut.xcore.xn) - v(xdut.an)
 let d_xp_ap = v(xdut.xcore.xp) - v(xdut.ap)
-meas tran hcsp find d_xp_ap at=2069n
-meas tran hcsn find d_xn_an at=2069n
-meas tran hccp find d_vcmfb_outp at=2069n
-meas tran hccn find d_vcmfb_outn at=2069n
-meas tran hop find v(outp) at=2069n
-meas tran hon find v(outn) at=2069n
-meas tran sccp find d_vcmfb_outp at=2045n
-meas tran sccn find d_vcmfb_outn at=2045n
-meas tran sop find v(outp) at=2045n
-meas tran son find v(outn) at=2045n
-meas tran supply find v(vdd) at=2045n
+meas tran hcsp find d_xp_ap at=$&th
+meas tran hcsn find d_xn_an at=$&th
+meas tran hccp find d_vcmfb_outp at=$&th
+meas tran hccn find d_vcmfb_outn at=$&th
+meas tran hop find v(outp) at=$&th
+meas tran hon find v(outn) at=$&th
+meas tran sccp find d_vcmfb_outp at=$&ts
+meas tran sccn find d_vcmfb_outn at=$&ts
+meas tran sop find v(outp) at=$&ts
+meas tran son find v(outn) at=$&ts
+meas tran supply find v(vdd) at=$&ts
+* held common mode three periods earlier, against the one read here
+meas tran eop find v(outp) at=$&tearly
+meas tran eon find v(outn) at=$&tearly
+let drift = abs((hop + hon)/2 - (eop + eon)/2)*1000
+echo "cm_drift_mv = $&drift"
 set hop_v = "$&hop"
 set hon_v = "$&hon"
 set sop_v = "$&sop"

@@ -8,9 +8,17 @@ vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
 ibias vdd ibias 20u
 
-* zero input for 41 periods, then +0.3 V differential for the gain
-vsp srcp 0 pwl(0 {vdd/2} 2062.5n {vdd/2} 2062.6n {vdd/2+0.15})
-vsn srcn 0 pwl(0 {vdd/2} 2062.5n {vdd/2} 2062.6n {vdd/2-0.15})
+* Lead-in: the zero-input value is read at clock rise lead, counted from the operating point,
+* and the step follows in the same hold, so that the next held value, at rise lead + 2, is the
+* first one of the step: the settling row leaves it within 0.02 % of its final value. The study
+* of this lead-in is in the datasheet's section on bench lead-ins.
+.param lead = 14
+.csparam lead = {lead}
+.param tstep = {50n*lead + 12.5n}
+
+* zero input for lead periods, then +0.3 V differential for the gain
+vsp srcp 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+0.1n} {vdd/2+0.15})
+vsn srcn 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+0.1n} {vdd/2-0.15})
 rsp srcp inp 50
 rsn srcn inn 50
 
@@ -24,13 +32,17 @@ xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
 .control
 save v(outp) v(outn) v(clk) v(half)
-tran 50p 2200n
+let tstop = (lead + 2)*50e-9
+tran 50p $&tstop
 let vdiff = v(outp) - v(outn)
-meas tran tzero when v(clk)=v(half) rise=41
+meas tran tzero when v(clk)=v(half) rise=$&lead
 meas tran vzero find vdiff at=$&tzero
-meas tran tstep when v(clk)=v(half) rise=44
+let nrise = lead + 2
+meas tran tstep when v(clk)=v(half) rise=$&nrise
 meas tran vstep find vdiff at=$&tstep
-meas tran tfirst when v(clk)=v(half) rise=38
+* the common mode three periods before the zero read, against the zero read's
+let nrise = lead - 3
+meas tran tfirst when v(clk)=v(half) rise=$&nrise
 meas tran cpf find v(outp) at=$&tfirst
 meas tran cnf find v(outn) at=$&tfirst
 meas tran cpl find v(outp) at=$&tzero

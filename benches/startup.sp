@@ -25,12 +25,19 @@ rclk clksrc clk 50
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob ref nextstage
 
-* held samples from the end of the ramp to 8 us; the start is the first sample from which every
-* later one is within the function row's 6 mV and whose common mode is within 2 mV of the last
+* supply for the control script's rail test
+.csparam vddc = {vdd}
+
+* Held samples from the end of the ramp, count of them: 29 reach 2.5 us. The start is the first
+* sample from which every later one is within the function row's 6 mV and whose common mode is
+* within 2 mV of the last. The study of this record's length is in the datasheet's section on
+* bench lead-ins.
+.param count = 29
+.csparam count = {count}
 .control
 save v(outp) v(outn) v(clk) v(half)
-tran 50p 8010n uic
-let count = 139
+let tstop = 1060e-9 + count*50e-9
+tran 50p $&tstop uic
 let heldv = vector(count)
 let heldcm = vector(count)
 let times = vector(count)
@@ -43,6 +50,8 @@ while k < count
   let heldv[k] = vp - vn
   let heldcm[k] = (vp + vn)/2
   let times[k] = tk
+  let n = k + 1
+  echo "held sample $&n after the ramp: outp $&vp V, outn $&vn V"
   let k = k + 1
 end
 let cmfinal = heldcm[count - 1]
@@ -62,8 +71,34 @@ if first < 0
 else
   let tstart = (times[first] - 1e-6)*1e6
 end
-let drift = abs(heldcm[count - 1] - heldcm[count - 41])*1000
+
+* common mode alone: the first held sample from which every later one is within 2 mV of the last
+let cmsamples = count
+let k = count - 1
+while k >= 0
+  if abs(heldcm[k] - cmfinal) > 2e-3
+    break
+  end
+  let cmsamples = k + 1
+  let k = k - 1
+end
+
+* held samples at the rail: either output within 0.1 V of vss or vdd
+let railed = 0
+let k = 0
+while k < count
+  let vp = heldcm[k] + heldv[k]/2
+  let vn = heldcm[k] - heldv[k]/2
+  if vp > vddc - 0.1 | vn > vddc - 0.1 | vp < 0.1 | vn < 0.1
+    let railed = railed + 1
+  end
+  let k = k + 1
+end
+
+let drift = abs(heldcm[count - 1] - heldcm[count - 11])*1000
 echo "t_start_us = $&tstart"
+echo "cm_ramp_samples = $&cmsamples"
+echo "rail_samples = $&railed"
 echo "cm_drift_mv = $&drift"
 .endc
 .end

@@ -23,6 +23,11 @@ vbp abp 0 {3*vdd/17}
 vbpb bbp abp 1m
 XBP abp bbp on off vdd 0 tg_bottom
 
+* CMFB switch, lvt with rail bodies, over the range
+vcm acm 0 0.8
+vcmb bcm acm 1m
+XCM acm bcm on off vdd 0 tgate_lr wn=4 wp=16 nfp=2
+
 .control
 set num_threads=1
 op
@@ -46,5 +51,11 @@ meas dc r_flip_min min r_flip
 meas dc r_flip_max max r_flip
 echo "r_flip_min_ohm = $&r_flip_min"
 echo "r_flip_max_ohm = $&r_flip_max"
+
+* CMFB switch over the range
+dc vcm 0.45 1.15 0.01
+let r_cm = 1m/abs(i(vcmb))
+meas dc r_cm_max max r_cm
+echo "r_cm_max_ohm = $&r_cm_max"
 .endc
 .end

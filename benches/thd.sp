@@ -8,9 +8,16 @@ vddn vddnext 0 {vdd}
 vhalf half 0 {vdd/2}
 ibias vdd ibias 20u
 
-* 29 cycles in 64 samples, 1.2 Vpp differential
-vsp srcp 0 sin({vdd/2} 0.3 9.0625meg 0 0 17)
-vsn srcn 0 sin({vdd/2} -0.3 9.0625meg 0 0 17)
+* Lead-in: the first held sample is read at clock rise lead, counted from the operating point.
+* The study of this lead-in is in the datasheet's section on bench lead-ins.
+.param lead = 14
+.csparam lead = {lead}
+
+* 29 cycles in 64 samples, 1.2 Vpp differential. The sine moves 163.125 degrees a period, so the
+* phase at t = 0 keeps the held samples where a first read at rise 41 put them.
+.param phase = {17 + (41 - lead)*163.125}
+vsp srcp 0 sin({vdd/2} 0.3 9.0625meg 0 0 {phase})
+vsn srcn 0 sin({vdd/2} -0.3 9.0625meg 0 0 {phase})
 rsp srcp inp 50
 rsn srcn inn 50
 
@@ -22,15 +29,16 @@ rclk clksrc clk 50
 xdut vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob kraal_hold
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
-* 40 lead-in periods, then samples 41 to 104 where clk rises
+* 64 samples where clk rises, from rise lead on
 .control
 save v(outp) v(outn) v(clk) v(half)
-tran 50p 5225n
+let tstop = (lead + 63)*50e-9 + 25e-9
+tran 50p $&tstop
 let vdiff = v(outp) - v(outn)
 let held = vector(64)
 let k = 0
 while k < 64
-  let nrise = 41 + k
+  let nrise = lead + k
   meas tran tk when v(clk)=v(half) rise=$&nrise
   meas tran vk find vdiff at=$&tk
   let held[k] = vk

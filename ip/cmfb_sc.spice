@@ -3,26 +3,35 @@
 
 .subckt cmfb_sc vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b
 
+* Each period Cr, charged to vcmo - vbn, is shared with Cc, which leaves Cc/(Cc + Cr) of the
+* common-mode error: a third here by the capacitors alone. The OTA's gates on vcmfb (about
+* 2.9 pF) and the charge that Cr draws from vcmo and vbn raise that to 0.45 to 0.48 at tt in the
+* linear part of the settling, against our target of a half at most, so that the loop settles
+* from the operating point or a supply ramp in about a dozen periods. Larger capacitors at the
+* same ratio (0.5 and 1 pF, 1 and 2 pF) left more, 0.65 to 0.80, because Cr then draws more
+* charge from vcmo and vbn.
+
 * sense capacitors
-XCCP vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, kept small because it loads the output in hold
-XCCN vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ same as XCCP
+XCCP vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 $ 0.25 pF, kept small because it loads the output in hold
+XCCN vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 $ same as XCCP
 
 * refresh capacitors
-XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 0.15 pF, removes about a fifth of the CM error each period
-XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ same as XCRP
+XCRP rtp rbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.49 pF, twice Cc for a third of the error left each period
+XCRN rtn rbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ same as XCRP
 
 * Cr sits across Cc while sampling and is recharged during hold, so it never loads the
-* outputs while they settle. Near mid-rail at ss_cold and 1.62 V a standard TG has little drive
-* on either device, so the output and vcmo switches are 10/20 (about 8 kohm at 0.8 V there)
-* and the vcmfb and vbn switches, near 0.7 V, are 4/8.
-XSPO rbp outp p1 p1b vdd vss tgate wn=10 wp=20
-XSPF rtp vcmfb p1 p1b vdd vss tgate wn=4 wp=8
-XSNO rbn outn p1 p1b vdd vss tgate wn=10 wp=20
-XSNF rtn vcmfb p1 p1b vdd vss tgate wn=4 wp=8
+* outputs while they settle. The outputs, vcmo, vcmfb and vbn all sit near mid-rail, where at
+* ss_cold and 1.62 V a standard gate has both devices near threshold, and the transfer did not
+* finish within the 25 ns phase. The lvt gates, 4/16 um, stay under 2.1 kohm over the whole
+* range there, so each transfer settles in a few ns.
+XSPO rbp outp p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XSPF rtp vcmfb p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XSNO rbn outn p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XSNF rtn vcmfb p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
 
 * recharge to vcmo - vbn
-XRPO rbp vcmo p2 p2b vdd vss tgate wn=10 wp=20
-XRPB rtp vbn p2 p2b vdd vss tgate wn=4 wp=8
-XRNO rbn vcmo p2 p2b vdd vss tgate wn=10 wp=20
-XRNB rtn vbn p2 p2b vdd vss tgate wn=4 wp=8
+XRPO rbp vcmo p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XRPB rtp vbn p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XRNO rbn vcmo p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XRNB rtn vbn p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
 .ends cmfb_sc

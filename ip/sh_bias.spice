@@ -4,10 +4,10 @@
 * reference
 XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L so the copies hold their current over Vds
 
-* vbp branch, 20 uA
-XM1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM0
-XMP1C vbp vbpc pa vdd sky130_fd_pr__pfet_01v8 w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one OTA PMOS cascode finger
-XMP1 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one OTA PMOS source finger
+* vbp branch, 60 uA
+XM1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ three copies of XM0, 60 uA: vbp carries about 30 pF of OTA gates, and at 20 uA it came back from each common-mode kick at 0.7 a period at ss_cold, which held the common-mode loop there
+XMP1C vbp vbpc pa vdd sky130_fd_pr__pfet_01v8 w=144 l=0.75 nf=3 ad=41.76 as=41.76 pd=289.74 ps=289.74 $ three OTA PMOS cascode fingers, at the OTA's current density
+XMP1 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=3 ad=41.76 as=41.76 pd=289.74 ps=289.74 $ three OTA PMOS source fingers, so the OTA mirrors vbp at a third
 
 * vbpc branch, 10 uA
 XM2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XM0
@@ -29,4 +29,16 @@ XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 XCBPC vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, the cascode gates see the fold and output steps
 XCBNC vbnc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, without it vbnc jumps 0.15 V when the OTA slews
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF against the CMFB refresh
+
+* Start-up. From 0 V the mirrors draw only XM1's 60 uA and XM2's 10 uA out of about 30 pF on vbp
+* and 10 pF on vbpc, so the bias came up after the common-mode loop had already put the outputs
+* on a rail for five or six periods. While vbn is still low, su stays high, pulls vbp and vbpc
+* down and lifts vbnc; once vbn is up, XSUN holds su within 30 mV of vss at every corner and
+* the helper is off, leaving the bias voltages unchanged to 10 uV for under 1 uA of pull-up
+* current.
+XSUI su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak always-on pull-up, under 1 uA at every corner
+XSUN su vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdraws XSUI many times over once vbn passes its threshold
+XSUP vbp su vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls vbp down in tens of ns rather than 1.5 us
+XSUPC vbpc su vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same for vbpc, so the cascodes conduct as soon as the sources do
+XSUC vdd su vbnc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts vbnc with the supply while su is high; XMP3C's 10 uA into vbnc's 2 pF and the NMOS cascode gates came up last, and the PMOS side put the outputs on the top rail at the end of the ramp at ss_cold
 .ends sh_bias

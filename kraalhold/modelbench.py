@@ -19,8 +19,10 @@ TARGET_TOLERANCE_V = 2e-3
 
 # clock as in the whole-circuit benches: high samples, low holds
 CLOCK = "pulse(0 {vdd} 25n 100p 100p 24.9n 50n)"
-# 40 lead-in periods, then each level for two periods, read where clk rises
-FIRST_READ_RISE = 41
+# The first level is read where clk rises for the FIRST_READ_RISE-th time from the operating point,
+# then each level for two periods; signoff sim --at lead=N moves the first read. The study of this
+# lead-in is in the datasheet's section on bench lead-ins.
+FIRST_READ_RISE = 14
 PERIODS_PER_LEVEL = 2
 
 
@@ -250,6 +252,13 @@ set num_threads=1
 save v(outp) v(outn) v(clk) v(half) v(p2) v(p1a) v(xcore.xp) v(xcore.xn)
 tran 50p {stop}n
 let vdiff = v(outp) - v(outn)
+* held common mode three periods before the first read, on the same first level
+let nearly = {first} - 3
+meas tran tearly when v(clk)=v(half) rise=$&nearly
+meas tran epk find v(outp) at=$&tearly
+meas tran enk find v(outn) at=$&tearly
+let ecm = (epk + enk)/2
+echo "mp early_cm_v $&ecm"
 let k = 0
 while k < {levels}
   let nrise = {first} + {per_level}*k
@@ -283,18 +292,29 @@ echo "mp staircase_done 1"
 """
 
 
-def read_time(index):
+def read_time(index, first=FIRST_READ_RISE):
     """Where clk rises after the hold that gives level index's held value."""
-    return 25e-9 + 50e-9 * (FIRST_READ_RISE - 1 + PERIODS_PER_LEVEL * index)
+    return 25e-9 + 50e-9 * (first - 1 + PERIODS_PER_LEVEL * index)
 
 
-def staircase_sources(vdd, levels):
+def first_read_rise(environment):
+    """The first read's clock rise, from SIGNOFF_LEAD where signoff sets it."""
+    text = environment.get("SIGNOFF_LEAD")
+    if text is None:
+        return FIRST_READ_RISE
+    value = float(text)
+    if value != int(value) or value < 4:
+        raise BenchError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
+    return int(value)
+
+
+def staircase_sources(vdd, levels, first=FIRST_READ_RISE):
     """PWL pairs of both sides: level 0 from the start, each next one in mid-hold before its reads."""
     half = vdd / 2
     points_p = [(0.0, half + levels[0] / 2)]
     points_n = [(0.0, half - levels[0] / 2)]
     for index in range(1, len(levels)):
-        step = read_time(index) - 62.5e-9
+        step = read_time(index, first) - 62.5e-9
         points_p += [(step, points_p[-1][1]), (step + 0.1e-9, half + levels[index] / 2)]
         points_n += [(step, points_n[-1][1]), (step + 0.1e-9, half - levels[index] / 2)]
 
@@ -431,20 +451,21 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
     return parameters, extra
 
 
-def transistor_staircase(folder, header, netlist, nextstage, vdd):
+def transistor_staircase(folder, header, netlist, nextstage, vdd, first=FIRST_READ_RISE):
     levels = model.STAIRCASE_LEVELS
-    pwl_p, pwl_n = staircase_sources(vdd, levels)
-    last_read = read_time(len(levels) - 1)
+    pwl_p, pwl_n = staircase_sources(vdd, levels, first)
+    last_read = read_time(len(levels) - 1, first)
     deck = STAIRCASE.format(
         header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A,
         pwl_p=pwl_p, pwl_n=pwl_n, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
-        levels=len(levels), first=FIRST_READ_RISE, per_level=PERIODS_PER_LEVEL,
+        levels=len(levels), first=first, per_level=PERIODS_PER_LEVEL,
         stop=f"{(last_read + 5e-9) * 1e9:.1f}",
     )
     text = run_deck(folder, "staircase", deck)
-    timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done"])
+    timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done", "early_cm_v"])
     rows = held_values(text, len(levels))
     held = rows[:, 0]
+    timing["cm_drift_mv"] = 1e3 * abs(float(rows[0, 1]) - timing["early_cm_v"])
     common_modes = {
         name: tuple(float(np.interp(level, levels, rows[:, column])) for column in (1, 2))
         for name, level in GAIN_LEVELS.items()
@@ -503,6 +524,7 @@ def report(parameters, extra, levels, held, figures):
         "vic_v": parameters["vic_v"],
         "t_track_ns": 1e9 * parameters["t_track_s"],
         "t_hold_ns": 1e9 * parameters["t_hold_s"],
+        "cm_drift_mv": extra["cm_drift_mv"],
     }
     print("# Figures ending _model, sfdr_dbc, thd_dbc, hd3_dbc, tau_ns and noise_* come from the Python model;")
     print("# _transistor figures from the whole circuit's staircase; the rest are the model's parameters,")
@@ -530,8 +552,10 @@ def main(argv=None):
         temp = float(os.environ["SIGNOFF_TEMP"])
         nextstage = without_includes(arguments.nextstage)
 
-        levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd)
+        first = first_read_rise(os.environ)
+        levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, first)
         parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
+        extra["cm_drift_mv"] = timing["cm_drift_mv"]
         parameters["t_track_s"] = timing["t_track_s"]
         parameters["t_hold_s"] = timing["t_hold_s"]
         model.write_parameters(Path(folder) / "parameters.txt", parameters)

@@ -20,6 +20,11 @@ from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
 from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
 
 OP_TOLERANCE = 10e-3
+
+# The transient reads the sampling phase after clock rise LEAD_RISE and the hold after it, counted
+# from the operating point; signoff sim --at lead=N moves it. The study of this lead-in is in the
+# datasheet's section on bench lead-ins.
+LEAD_RISE = 14
 FREQUENCY_SWEEP = "dec 40 1k 10g"
 
 
@@ -145,23 +150,28 @@ vhcn hcn outn dc 0
 .control
 set num_threads=1
 save v(ap) v(an) v(apf) v(anf) v(xcore.xp) v(xcore.xn) v(vcmfb_c) v(vcmfb_a) v(outp) v(outn) i(vbrkp) i(vbrkn) i(vbrkc)
-tran 50p 2070n
+tran 50p {tstop}n
 let d_vcmfb_c_outn = v(vcmfb_c) - v(outn)
 let d_vcmfb_c_outp = v(vcmfb_c) - v(outp)
 let d_xn_an = v(xcore.xn) - v(an)
 let d_xp_ap = v(xcore.xp) - v(ap)
 
-* late hold at 2069 ns, late sampling at 2045 ns
-meas tran hcsp find d_xp_ap at=2069n
-meas tran hcsn find d_xn_an at=2069n
-meas tran hccp find d_vcmfb_c_outp at=2069n
-meas tran hccn find d_vcmfb_c_outn at=2069n
-meas tran hop find v(outp) at=2069n
-meas tran hon find v(outn) at=2069n
-meas tran sccp find d_vcmfb_c_outp at=2045n
-meas tran sccn find d_vcmfb_c_outn at=2045n
-meas tran sop find v(outp) at=2045n
-meas tran son find v(outn) at=2045n
+* late hold at {thold} ns, late sampling at {tsample} ns
+meas tran hcsp find d_xp_ap at={thold}n
+meas tran hcsn find d_xn_an at={thold}n
+meas tran hccp find d_vcmfb_c_outp at={thold}n
+meas tran hccn find d_vcmfb_c_outn at={thold}n
+meas tran hop find v(outp) at={thold}n
+meas tran hon find v(outn) at={thold}n
+meas tran sccp find d_vcmfb_c_outp at={tsample}n
+meas tran sccn find d_vcmfb_c_outn at={tsample}n
+meas tran sop find v(outp) at={tsample}n
+meas tran son find v(outn) at={tsample}n
+* held common mode three periods earlier, against the late hold's
+meas tran eop find v(outp) at={tearly}n
+meas tran eon find v(outn) at={tearly}n
+let cmdrift = abs((hop + hon)/2 - (eop + eon)/2)*1000
+echo "cm_drift_mv = $&cmdrift"
 set hcsp_v = "$&hcsp"
 set hcsn_v = "$&hcsn"
 set hccp_v = "$&hccp"
@@ -246,7 +256,18 @@ wrdata ti_cm_sample.txt ti
 """
 
 
-def deck_text(header, netlist, vdd, nextstage):
+def lead_rise(environment):
+    """The clock rise after which the transient is read, from SIGNOFF_LEAD where signoff sets it."""
+    text = environment.get("SIGNOFF_LEAD")
+    if text is None:
+        return LEAD_RISE
+    value = float(text)
+    if value != int(value) or value < 4:
+        raise StabError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
+    return int(value)
+
+
+def deck_text(header, netlist, vdd, nextstage, lead=LEAD_RISE):
     core_break = break_control_net(Path(netlist).read_text())
     return DECK.format(
         header=header,
@@ -255,6 +276,10 @@ def deck_text(header, netlist, vdd, nextstage):
         vdd=vdd,
         half=vdd / 2,
         sweep=FREQUENCY_SWEEP,
+        tstop=50 * lead + 20,
+        thold=50 * lead + 19,
+        tsample=50 * lead - 5,
+        tearly=50 * lead - 131,
     )
 
 
@@ -303,8 +328,23 @@ def loop_margin(folder, voltage_file, current_file):
     return margin, unity, abs(loop[0])
 
 
+def log_figure(log_text, name):
+    """The one "name = number" line that the deck echoes."""
+    lines = [line.split("=", 1)[1] for line in log_text.splitlines() if line.split("=", 1)[0].strip() == name]
+    if len(lines) != 1:
+        raise StabError(f"the log has {len(lines)} lines for {name}, expected 1")
+    try:
+        value = float(lines[0])
+    except ValueError as error:
+        raise StabError(f"garbled {name} line: {lines[0].strip()}") from error
+    if not np.isfinite(value):
+        raise StabError(f"{name} is not finite: {lines[0].strip()}")
+    return value
+
+
 def measure(folder, log_text):
     figures = {}
+    figures["cm_drift_mv"] = log_figure(log_text, "cm_drift_mv")
     figures["op_miss_hold_mv"] = check_operating_point(operating_point(log_text, "hold"), "hold") * 1e3
     figures["op_miss_sample_mv"] = check_operating_point(operating_point(log_text, "sample"), "sampling") * 1e3
 
@@ -323,8 +363,8 @@ def measure(folder, log_text):
     return figures
 
 
-def run(folder, header, netlist, vdd, nextstage):
-    text = run_deck(folder, "stab", deck_text(header, netlist, vdd, nextstage))
+def run(folder, header, netlist, vdd, nextstage, lead=LEAD_RISE):
+    text = run_deck(folder, "stab", deck_text(header, netlist, vdd, nextstage, lead))
     return measure(folder, text)
 
 
@@ -343,6 +383,7 @@ def main(argv=None):
             os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]),
             Path(args.nextstage).resolve(),
+            lead_rise(os.environ),
         )
     except (SpiceError, LoopError, OSError, ValueError) as error:
         print(f"kraalhold.stab: error: {error}", file=sys.stderr)

@@ -17,13 +17,13 @@ array set size {
     pull_p  {pfet_01v8      4     0.15  1}
     bot_n   {nfet_01v8      4     0.15  1}
     bot_p   {pfet_01v8      4     0.15  1}
-    cmo_n   {nfet_01v8      10    0.15  1}
-    cmo_p   {pfet_01v8      20    0.15  1}
-    cmf_n   {nfet_01v8      4     0.15  1}
-    cmf_p   {pfet_01v8      8     0.15  1}
+    cmo_n   {nfet_01v8_lvt  4     0.15  1}
+    cmo_p   {pfet_01v8_lvt  16    0.35  2}
+    cmf_n   {nfet_01v8_lvt  4     0.15  1}
+    cmf_p   {pfet_01v8_lvt  16    0.35  2}
     cs      {cap_mim_m3_1   10    10    12}
-    cc      {cap_mim_m3_1   15.66 15.66 1}
-    cr      {cap_mim_m3_1   8.51  8.51  1}
+    cc      {cap_mim_m3_1   11.07 11.07 1}
+    cr      {cap_mim_m3_1   15.66 15.66 1}
     cl      {cap_mim_m3_1   25    25    4}
 }
 
@@ -427,20 +427,20 @@ proc railswitches {} {
     foreach d {XSBP_MN XSBN_MN} { lappend u [list $d bot_n 1] }
     next [row $u vss $y] $rowgap
     set u {}
-    foreach d {XSPF_MN XSNF_MN XRPB_MN XRNB_MN} { lappend u [list $d cmf_n 1] }
+    foreach d {XSPF_MN XSNF_MN XRPB_MN XRNB_MN} { lappend u [list $d cmf_n [fingers cmf_n]] }
     next [row $u vss $y] $rowgap
     set u {}
-    foreach d {XSPO_MN XSNO_MN XRPO_MN XRNO_MN} { lappend u [list $d cmo_n 1] }
+    foreach d {XSPO_MN XSNO_MN XRPO_MN XRNO_MN} { lappend u [list $d cmo_n [fingers cmo_n]] }
     next [row $u vss $y] 3.0
     set u {}
     foreach d {XSIp_BPR XSIn_BPR} { lappend u [list $d pull_p 1] }
     foreach d {XSBP_MP XSBN_MP} { lappend u [list $d bot_p 1] }
     next [row $u vdd $y] 3.0
     set u {}
-    foreach d {XSPF_MP XSNF_MP XRPB_MP XRNB_MP} { lappend u [list $d cmf_p 1] }
+    foreach d {XSPF_MP XSNF_MP XRPB_MP XRNB_MP} { lappend u [list $d cmf_p [fingers cmf_p]] }
     next [row $u vdd $y] 3.0
     set u {}
-    foreach d {XSPO_MP XSNO_MP XRPO_MP XRNO_MP} { lappend u [list $d cmo_p 1] }
+    foreach d {XSPO_MP XSNO_MP XRPO_MP XRNO_MP} { lappend u [list $d cmo_p [fingers cmo_p]] }
     next [row $u vdd $y] 7.0
 }
 

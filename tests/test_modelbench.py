@@ -65,11 +65,12 @@ def test_sweep_without_zero_fails():
 
 def test_staircase_steps_in_mid_hold_before_each_read():
     levels = np.array([-0.6, 0.0, 0.6])
-    text_p, text_n = modelbench.staircase_sources(1.8, levels)
+    text_p, text_n = modelbench.staircase_sources(1.8, levels, first=41)
     values_p = text_p.split()
     assert values_p[:2] == ["0.0000n", "0.600000"]
-    # level 1 steps 62.5 ns before its read at 2125 ns, in the hold before its sampling phase
-    assert modelbench.read_time(1) == pytest.approx(2125e-9)
+    # with the first read at rise 41, level 1 steps 62.5 ns before its read at 2125 ns, in the
+    # hold before its sampling phase
+    assert modelbench.read_time(1, first=41) == pytest.approx(2125e-9)
     assert values_p[2:6] == ["2062.5000n", "0.600000", "2062.6000n", "0.900000"]
     assert text_n.split()[5] == "0.900000"
     assert text_n.split()[-1] == "0.600000"
@@ -89,3 +90,14 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main([]) == 1
     assert "missing environment" in capsys.readouterr().err
+
+
+def test_first_read_defaults_to_the_cut_lead_in_and_follows_signoff():
+    assert modelbench.FIRST_READ_RISE == 14
+    # rise 14 comes 13 periods after the first rise at 25 ns
+    assert modelbench.read_time(0) == pytest.approx(675e-9)
+    assert modelbench.first_read_rise({}) == 14
+    assert modelbench.first_read_rise({"SIGNOFF_LEAD": "34.0"}) == 34
+    for text in ("3", "16.5"):
+        with pytest.raises(BenchError, match="whole number"):
+            modelbench.first_read_rise({"SIGNOFF_LEAD": text})

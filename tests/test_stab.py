@@ -2,7 +2,17 @@ import numpy as np
 import pytest
 
 from kraalhold.spice import SpiceError
-from kraalhold.stab import StabError, break_control_net, check_operating_point, loop_margin, operating_point, read_ratio
+from kraalhold.stab import (
+    LEAD_RISE,
+    StabError,
+    break_control_net,
+    check_operating_point,
+    lead_rise,
+    log_figure,
+    loop_margin,
+    operating_point,
+    read_ratio,
+)
 
 CORE = """* The cells
 .subckt ota_fc vdd vss inp inn outp outn vcmfb vbp
@@ -118,3 +128,24 @@ def test_missing_and_garbled_files_fail(tmp_path):
     nan.write_text("1e3 0.5 0.1\n2e3 nan 0.1\n")
     with pytest.raises(SpiceError, match="NaN"):
         read_ratio(nan)
+
+
+def test_lead_defaults_to_the_cut_lead_in_and_follows_signoff():
+    assert LEAD_RISE == 14
+    assert lead_rise({}) == 14
+    assert lead_rise({"SIGNOFF_LEAD": "41"}) == 41
+    for text in ("2", "14.5"):
+        with pytest.raises(StabError, match="whole number"):
+            lead_rise({"SIGNOFF_LEAD": text})
+
+
+def test_log_figure_needs_one_finite_line():
+    assert log_figure("x\ncm_drift_mv = 0.25\n", "cm_drift_mv") == pytest.approx(0.25)
+    with pytest.raises(StabError, match="0 lines"):
+        log_figure("nothing here\n", "cm_drift_mv")
+    with pytest.raises(StabError, match="2 lines"):
+        log_figure("cm_drift_mv = 1\ncm_drift_mv = 2\n", "cm_drift_mv")
+    with pytest.raises(StabError, match="garbled"):
+        log_figure("cm_drift_mv = abc\n", "cm_drift_mv")
+    with pytest.raises(StabError, match="not finite"):
+        log_figure("cm_drift_mv = nan\n", "cm_drift_mv")

@@ -222,3 +222,68 @@ that the bench reads must still be present and finite. The shared runner, kraalh
 applies that rule to the stability bench too, which had looked for error lines alone. Runs:
 `signoff sim signoff/kraal_hold.toml model --corner ss_hot` and `--corner ff_hot` on the
 uncommitted first cut, then again after the fix, which met the row at both.
+
+## Common-mode loop slow from every start
+
+Symptom: every transient bench waited about 40 periods for its common mode. From the operating
+point the held output common mode kept 0.82 of its error after each period at tt and 0.89 to 0.93
+at ss_cold; after the supply ramp the outputs sat at a rail for 5 or 6 held samples, and start-up
+took 2.38 to 2.43 us. Cause: four parts, found one after the other. (1) The refresh capacitor Cr
+(0.15 pF) against the sense capacitor Cc (0.49 pF) leaves Cc/(Cc + Cr) = 0.77 of the error by
+itself. (2) At ss_cold the refresh switches, standard gates of 10/20 and 4/8 um near mid-rail at
+1.62 V, had not finished the transfer when their 25 ns phase ended (benches/tg_sweep.sp: a 4/8 um
+standard gate reads 189 kohm at 0.85 V there). (3) Each refresh draws Cr times the error from vcmo,
+whose divider (17 units of 0.69/7 um, about 16 kohm on 3.9 pF) took more than a period to put it
+back, so part of the error came back each period. (4) From 0 V the bias block's mirrors charged
+about 30 pF on vbp and 10 pF on vbpc with their own 20 and 10 uA, so the OTA's sinks came up late
+and the common-mode loop ran the outputs to a rail meanwhile. Fix: Cc 0.25 pF and Cr 0.49 pF
+(a third left by the capacitors); every CMFB switch an lvt gate of 4/16 um with the PMOS at
+0.35 um (at most 2.09 kohm from 0.45 to 1.15 V at ss_cold); divider units of 0.69/0.875 um
+(113 uA at tt, 0.15 mW more); and a start-up helper in sh_bias that pulls vbp and vbpc down
+until vbn is up. Trials that did not serve: larger capacitors at the same ratio (Cc 0.5 and
+Cr 1 pF, or 1 and 2 pF) left 0.65 to 0.80 a period, because Cr then draws more from vcmo and vbn
+(with ideal references they settled in 6 periods); a stiffer vbn alone made it worse; divider
+units of a quarter and a sixth of the old length left 0.54 and 0.49 to 0.50 at tt; a smaller
+vbnc capacitor (0.5 pF) still left 2 held samples at the rail; an NMOS from vdd to vbnc gated by
+a divider tap cleared the rail but leaked 427 nA into vbnc at ff_hot (+9.9 mV), and 54 nA with a
+lower tap, which left a sample at the rail. Runs: func with the lead-in at 30 periods and the
+startup bench at tt and ss_cold on copies of the tree, one per trial; the helper's off state from
+an operating-point deck of sh_bias at all five corners (su at 9 to 26 mV, bias voltages unchanged
+to 10 uV, 0.3 to 1 uA more supply current).
+
+## Slow common-mode tail at ss_cold
+
+Symptom: with the fixes above, the common mode at ss_cold still kept 0.88 to 0.89 of its error a
+period in the last samples before the staircase, where tt kept 0.45 to 0.48. Cause: vbp, which
+carries about 30 pF of OTA gates, was driven by XM1's 20 uA alone. Each common-mode correction
+kicks vbp through the OTA's PMOS sources, and at ss_cold it came back at about 0.7 a period, so
+the loop followed it. Fix: the vbp branch three times as wide (XM1 and both PMOS of the branch,
+60 uA), which costs 40 uA. Trials: the vbpc branch three times as wide left 0.914, the vbpc and
+vbnc branches together 0.909, the vbp branch 0.733 on the pair right after the first overshoot
+and 0.43 to 0.54 after it. Runs: func at ss_cold with a lead-in of 30 periods, on copies of the
+tree, one per trial.
+
+## The wider vbp branch in another model bin
+
+Symptom: the three-times vbp branch raised the power at tt from 3.35 to 3.65 mW, where its own
+40 uA accounts for 0.07 mW. Cause: XMP1 and XMP1C were drawn as one finger of 144 um and XM1 as
+one of 12 um, while the OTA's fingers are 48 um and XM0 is 4 um. The kit bins its models by the
+finger's width, so the copies landed in other bins, vbp came out 5.6 mV lower at tt and every OTA
+current rose by about 9 %. Fix: three fingers each (nf=3), which gives back vbp to 1 uV and the
+bias branch's 40 uA alone (3.42 mW at tt). Runs: an operating-point deck of sh_bias at tt, and
+the power bench at tt on copies of the tree with one finger and with three.
+
+## One held sample at the rail after the supply ramp at ss_cold
+
+Symptom: with the wider vbp branch the first held sample after the ramp at ss_cold sat at
+1.54 V on both outputs (rail_samples 1), where the narrower one had none. Cause: at ss_cold and
+-40 C the bias only comes alive in the last 100 ns of the ramp. Once su rises, the helper pulls
+vbp and vbpc down at once, and the PMOS side of the OTA conducts while vbnc, fed by XMP3C's
+10 uA into its 2 pF and the NMOS cascode gates, is still near 0.1 V. Fix: XSUC, a follower
+from vdd gated by su, lifts vbnc while the helper is on. With the helper off it moves vbnc by
+under 1 uV at every corner. The first sample at ss_cold is now at 1.48 V, the rail count zero at
+every corner. A follower on vbn instead left the sample at 1.59 V, and one on each of vbn and
+vbnc at 1.56 V. Note that the kit's card for XSUI's 0.42/20 um PMOS has a negative Pclm at ss and
+-40 C, which BSIM4's parameter check rejects when ngspice runs a copy of the deck without
+`set ng_nomodcheck`; signoff sets it for every run. Runs: startup at the five corners on copies
+of the tree, one per trial, and the same deck re-read at every clock rise from 0.3 us.
