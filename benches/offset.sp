@@ -11,8 +11,10 @@ ibias vdd ibias 20u
 * Lead-in: the zero-input value is read at clock rise lead, counted from the operating point,
 * and the step follows in the same hold, so that the next held value, at rise lead + 2, is the
 * first one of the step: the settling row leaves it within 0.02 % of its final value. The study
-* of this lead-in is in the datasheet's section on bench lead-ins.
-.param lead = 14
+* of this lead-in is in the datasheet's section on bench lead-ins. It is three periods shorter
+* than the other decks' because the row's 150 samples are the largest part of CI's time; the
+* common mode is within 2 mV by the 10th held sample at every corner (row cm_settle_op).
+.param lead = 11
 .csparam lead = {lead}
 .param tstep = {50n*lead + 12.5n}
 

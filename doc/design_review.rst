@@ -5,8 +5,8 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. The last group (N1 to N11) came from
-measurements on the first cut, the drawn core, the model and the planted faults, and kept the
+reading of the plan and are entered here because they held. The last group (N1 to N13) came from
+measurements on the first cut, the drawn core, the model, the planted faults and CI's cost, and kept the
 plan's blocks while moving its budgets, which the plan allows. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
@@ -235,3 +235,33 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - tests/faults/advance_delay_4um.patch (function row); the lost advance: ``signoff sim`` on
        copies with the one-line slip, func at tt on commit a7bb2aa, thd at tt and ss_cold on
        commit 64dfe68
+   * - N12
+     - The start-up excursion and the slow common-mode loop. After the 1 us supply ramp both
+       outputs sat at a rail for 5 or 6 held samples, and the held output common mode came
+       within 2 mV of its final value only at the 26th clock rise at tt and the 49th at ss_cold;
+       from the operating point it kept 0.82 (tt) to 0.93 (ss_cold) of its error after each
+       period. Every transient bench waited about 40 periods for it, and t_start was 2.43 us at
+       ss_cold.
+     - medium: the startup row was met, but the loop set most of CI's time and left no room for
+       offset at every corner
+     - The SC CMFB with Cr 0.49 pF against Cc 0.25 pF and lvt refresh switches, the vcm divider
+       in shorter units, the vbp branch three times as wide, and a start-up helper in sh_bias
+       that pulls vbp and vbpc down and lifts vbnc until vbn is up (doc/failures.md gives each
+       step and its trials). No held sample at a rail at any corner, the common mode within 2 mV
+       by the 10th held sample from the operating point and the 8th after the ramp, t_start
+       0.375 us at ss_cold. The share of the error left right after the first overshoot is still
+       0.75 at ss_cold, against our own 0.5; it stands in signoff/pending.
+     - rows startup, cm_settle_op, cm_settle_ramp, startup_rail and cm_share at every corner
+       (CI run ci2); the lead-in study ls3 (datasheet, section on bench lead-ins)
+   * - N13
+     - The locked offset row names all five corners, 150 fixed-seed samples. With the benches'
+       lead-in of 41 periods each sample cost about two minutes of CPU, and offset alone would
+       have taken about three quarters of CI's simulated time, past its budget.
+     - high: CI could not hold the row within its time
+     - Once the common-mode loop was quick, every lead-in was cut to 14 periods (holdiso 15,
+       startup 29 held samples), each checked against the same deck with 34 and 41 periods at
+       tt and ss_cold (and the offset deck at ff_cold and ff_hot): no figure moved by more than
+       its resolution. A coarser time step for the offset deck (100 ps at most) was tried and
+       not taken: it moved single samples by up to 0.04 mV.
+     - offset row at five corners in CI run ci2, and that run's CPU time (README); lead-in
+       study ls3

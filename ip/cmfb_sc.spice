@@ -5,9 +5,10 @@
 
 * Each period Cr, charged to vcmo - vbn, is shared with Cc, which leaves Cc/(Cc + Cr) of the
 * common-mode error: a third here by the capacitors alone. The OTA's gates on vcmfb (about
-* 2.9 pF) and the charge that Cr draws from vcmo and vbn raise that to 0.45 to 0.48 at tt in the
-* linear part of the settling, against our target of a half at most, so that the loop settles
-* from the operating point or a supply ramp in about a dozen periods. Larger capacitors at the
+* 2.9 pF), the charge that Cr draws from vcmo and vbn, and vbp's return through the OTA's PMOS
+* sources raise what is left: on the worst pair of func's lead-in 0.20 at tt and 0.75 at ss_cold,
+* against our target of a half at most (signoff/pending), and the loop settles within 2 mV from
+* the operating point or a supply ramp in at most ten periods. Larger capacitors at the
 * same ratio (0.5 and 1 pF, 1 and 2 pF) left more, 0.65 to 0.80, because Cr then draws more
 * charge from vcmo and vbn.
 

@@ -17,6 +17,12 @@ switch is measured at vcmx, 3/17 of vdd.
 | input switch, change over the range (dr_in_ohm) | 16.6 ohm | at most 20 ohm (12 ohm for the next pass) |
 | flip switch, highest resistance (r_flip_max_ohm) | 130.5 ohm | at most 150 ohm |
 | bottom-plate switch at vcmx, 0.29 V (r_bp_ohm) | 278.4 ohm | a few hundred ohm |
+| CMFB switch, lvt 4/16 um with rail bodies, highest resistance over the range (r_cm_max_ohm) | 2089.8 ohm | refresh complete within the 25 ns phase |
+
+The CMFB switch's row was added with the quick common-mode loop and comes from
+`signoff sim signoff/kraal_hold.toml tg_sweep --corner ss_cold` on commit 377c647, which gives the
+other rows unchanged. With the 0.49 pF refresh capacitor its 2.09 kohm is a time constant of
+about 1 ns, where the standard 4/8 um gate that it replaced read 189 kohm at 0.85 V.
 
 The input switch's change of 16.6 ohm gives HD3 = omega Cs dR / 4 of about -64.6 dBc at
 9.0625 MHz with Cs = 2.47 pF.
