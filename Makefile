@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
-TT_BENCHES := func thd settle stab model power noise startup holdiso
+TT_BENCHES := offset func thd settle stab model power noise startup holdiso
 
 .PHONY: run check test signoff pending review layout extract layout-png crossings datasheet model-sweep
 
