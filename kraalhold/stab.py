@@ -234,6 +234,12 @@ alter @iinjc[acmag] = 0
 alter vclk dc = {vdd}
 alter rhsp = 1e15
 alter rhsn = 1e15
+* 10 Mohm for the CMFB capacitors here: the off refresh switches, lvt, leak at 125 C, and through
+* 100 Mohm they moved the sampling operating point by 11 to 12 mV at ss_hot and ff_hot. Cc and Cr
+* together (0.74 pF) then have their corner at 21 kHz, three decades below the sampling
+* configuration's common-mode unity-gain frequency (23 to 29 MHz at tt, ss_hot and ff_hot)
+alter rhcp = 1e7
+alter rhcn = 1e7
 alter @vhcp[dc] = $sccp_v
 alter @vhcn[dc] = $sccn_v
 op

@@ -287,3 +287,19 @@ vbnc at 1.56 V. Note that the kit's card for XSUI's 0.42/20 um PMOS has a negati
 -40 C, which BSIM4's parameter check rejects when ngspice runs a copy of the deck without
 `set ng_nomodcheck`; signoff sets it for every run. Runs: startup at the five corners on copies
 of the tree, one per trial, and the same deck re-read at every clock rise from 0.3 us.
+
+## Sampling operating point off at the hot corners
+
+Symptom: the first whole CI run after the quick common-mode loop (run ci2) stopped the stability
+and noise benches at ss_hot and ff_hot: the sampling configuration's operating point missed the
+transient's outputs by 11.3 and 12.1 mV, past the benches' 10 mV check, so phase_margin,
+cm_phase_margin and noise gave no value there. The transient itself had settled (cm_drift_mv 0.29
+and 0.39). Cause: both benches hold the CMFB capacitors' voltages through 100 Mohm and a DC
+source. The refresh switches are now lvt, and the off ones leak at 125 C about 0.1 nA into
+vcmfb, which the 100 Mohm turns into a shift of the sampling operating point (the hold
+configuration, where other switches are off, missed by 0.25 to 2.5 mV only). Fix: 10 Mohm for the
+CMFB capacitors in the sampling configuration, whose corner with Cc and Cr (0.74 pF) is at
+21 kHz, three decades below that loop's unity-gain frequency. The misses are now 1.45 mV (ss_hot)
+and 2.38 mV (ff_hot), and at tt cm_pm_sample_deg moves from 85.704 to 85.683 deg and vn_uv not at
+all (94.389 uV). Runs: CI run ci2 on commit 98977e2, then stab and noise with `signoff sim` at tt,
+ss_hot and ff_hot on copies of the tree with the fix.
