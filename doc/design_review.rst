@@ -250,18 +250,21 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        step and its trials). No held sample at a rail at any corner, the common mode within 2 mV
        by the 10th held sample from the operating point and the 8th after the ramp, t_start
        0.375 us at ss_cold. The share of the error left right after the first overshoot is still
-       0.75 at ss_cold, against our own 0.5; it stands in signoff/pending.
+       0.75 at ss_cold, 0.73 at ss_hot and 0.66 at ff_hot, against our own 0.5; it stands in
+       signoff/pending with its six recorded attempts.
      - rows startup, cm_settle_op, cm_settle_ramp, startup_rail and cm_share at every corner
-       (CI run ci2); the lead-in study ls3 (datasheet, section on bench lead-ins)
+       (CI run ci3); the lead-in study ls3 (datasheet, section on bench lead-ins)
    * - N13
      - The locked offset row names all five corners, 150 fixed-seed samples. With the benches'
        lead-in of 41 periods each sample cost about two minutes of CPU, and offset alone would
        have taken about three quarters of CI's simulated time, past its budget.
      - high: CI could not hold the row within its time
      - Once the common-mode loop was quick, every lead-in was cut to 14 periods (holdiso 15,
-       startup 29 held samples), each checked against the same deck with 34 and 41 periods at
-       tt and ss_cold (and the offset deck at ff_cold and ff_hot): no figure moved by more than
-       its resolution. A coarser time step for the offset deck (100 ps at most) was tried and
-       not taken: it moved single samples by up to 0.04 mV.
-     - offset row at five corners in CI run ci2, and that run's CPU time (README); lead-in
+       offset 11, startup 29 held samples), each checked against the same deck with 34 and 41
+       periods at tt and ss_cold (the offset deck also at ff_cold and ff_hot, with 31, 12 and 11
+       periods, and at ss_hot; holdiso also at ff_hot): no figure moved by more than its
+       resolution. A coarser time step for the offset deck (100 ps at most) was tried and not
+       taken: it moved single samples by up to 0.04 mV. CI now takes 130 CPU-minutes with
+       offset at every corner.
+     - offset row at five corners in CI run ci3, and that run's CPU time (README); lead-in
        study ls3

@@ -98,12 +98,18 @@ devices whose own junctions stay reverse biased.
 
 The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is 3/17 of vdd
 (0.32 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
-the higher level. The output short is a minimum lvt TG. The CMFB switches are wide standard TGs,
-since they only refresh small charges.
+the higher level. The output short is a minimum lvt TG. The CMFB switches are lvt TGs of 4/16 um
+with their bodies on the rails (tgate_lr), because the outputs, vcmo, vcmfb and vbn all sit near
+mid-rail, where a standard gate at ss_cold and 1.62 V did not finish the refresh within its phase.
 
-The common-mode feedback senses each output with Cc (0.5 pF) onto the control node of half the
-OTA's NMOS sinks. A refresh capacitor Cr (0.15 pF) per side is charged to vcmo - vbn during p2 and
-sits across Cc during p1, so it never loads the outputs while they settle.
+The common-mode feedback senses each output with Cc (0.25 pF) onto the control node of half the
+OTA's NMOS sinks. A refresh capacitor Cr (0.49 pF) per side is charged to vcmo - vbn during p2 and
+sits across Cc during p1, so it never loads the outputs while they settle. With Cr twice Cc the
+capacitors alone leave a third of the common-mode error after each period. The loop is quick only if
+its references hold: vcmo comes from a divider of short poly units (17 of about 0.94 kohm, so about
+4 kohm on its 3.9 pF), vbp from a branch three times as wide as a plain copy, and a start-up helper
+in sh_bias pulls vbp and vbpc down and lifts vbnc until vbn is up, so that after the supply ramp the
+outputs never sit at a rail. doc/failures.md gives each step and what it cost.
 
 ## The OTA
 

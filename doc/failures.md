@@ -303,3 +303,26 @@ CMFB capacitors in the sampling configuration, whose corner with Cc and Cr (0.74
 and 2.38 mV (ff_hot), and at tt cm_pm_sample_deg moves from 85.704 to 85.683 deg and vn_uv not at
 all (94.389 uV). Runs: CI run ci2 on commit 98977e2, then stab and noise with `signoff sim` at tt,
 ss_hot and ff_hot on copies of the tree with the fix.
+
+## The share at the first overshoot
+
+Symptom: with every fix above, func.cm_share, the largest share of the output common-mode error
+left after one period over the lead-in, stays at 0.752 at ss_cold, 0.731 at ss_hot and 0.657 at
+ff_hot, against our target of 0.5 (CI run ci3), while tt keeps 0.201 and ff_cold 0.278. Cause, as
+far as it was traced: func starts from the operating point, where the outputs sit near a rail
+(44 mV at ss_cold, 1.62 V at ss_hot, 1.95 V at ff_hot) because the switched-capacitor loop has no
+DC point of its own. The recovery overshoots once, and the largest ratio is the pair at that
+overshoot: at ss_cold 71 mV and then 53 mV, after which the error falls by 0.54 to 0.42 a period.
+Over those periods at ss_cold vbn and vcmo, the nodes from which Cr is refreshed, rise by 60 and
+23 mV and vbnc by 82 mV; at ss_hot the outputs' fall pulls vbpc down by 182 mV, and vbpc comes back
+through its weak diode at about 0.6 a period, which the common mode follows. Trials, each on top
+of the kept circuit, with func's lead-in at 24 periods: the vbpc branch three times as wide left
+0.752 (ss_cold), 0.638 (ss_hot) and 0.743 (ff_hot); the vbpc and vbnc branches three times as wide
+left 0.725, 0.428 and 0.223, for 40 uA more; 3.9 pF on vbn in place of 1 pF, with the wider
+branches, left 0.770, 0.293 and 3.27 (0.603 at tt), and alone 0.794, 1.567 and 0.886, because vbn
+then comes back more slowly than the loop. None was kept: the one that helped at the hot corners
+leaves ss_cold missed, costs power past our own budget, and would need every row and the lead-in
+study run again. What is left to try: refreshing Cr against a reference of its own rather than
+vbn, or a smaller refresh share while the error is large. Runs: func with each clock rise's held
+common mode and bias voltages printed, at ss_cold and ss_hot, and func at ss_cold, ss_hot and
+ff_hot (with tt and ff_cold for the 3.9 pF trial), each on its own copy of commit c3b0b26.
