@@ -162,10 +162,11 @@ cores, each `signoff sim` in its own run folder with one ngspice thread, and pri
 order (build/run/BENCH.log); it fails, naming the benches, if any of them does. It takes about as
 long as its longest bench, the offset row's 30 samples: 3 min 57 s on 8 cores and 25.5 CPU-minutes
 on a clean clone of commit 98977e2 (run mr1); on 2 cores its CPU time gives about 13 minutes. The
-whole `.ci/run`, which calls `make check`, took 23 min 32 s on 8 cores and 130.0 CPU-minutes (user plus system
-of `.ci/run`, offset at every corner) in run ci3; for part of that run up to eight single-thread
-trial simulations shared the machine, so its wall time is an upper bound. On 2 cores its CPU time
-gives about 65 minutes.
+whole `.ci/run`, which calls `make check`, took 23 min 32 s on 8 cores and 130.0 CPU-minutes (user
+plus system of `.ci/run`, offset at every corner) in run ci3; for part of that run up to eight
+single-thread trial simulations shared the machine, so its wall time is an upper bound. Run ci4, the
+same on a clean clone of commit 9d7f139 on an otherwise idle machine, gave every figure of ci3
+unchanged in 20 min 55 s and 127.5 CPU-minutes. On 2 cores that CPU time gives about 64 minutes.
 
 `.ci/run` installs the Python packages and calls `make check`. `make layout` draws sh_core into
 build/gds/sh_core.gds with Magic, `make extract` extracts it with its fingers merged into
