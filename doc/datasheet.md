@@ -138,13 +138,17 @@ The figures that the settle and stab benches print beside their rows, run ci3:
 | cm_pm_hold_deg | 99.43 | 119.8 | 99.94 | 98.60 | 98.53 |
 
 Our own settling budget, 0.1 % within 15 ns of the start of the hold at ss_cold, is missed on the
-extracted core at 15.59 ns (16.59 ns at ss_hot), and our own power budget of 3.3 mW at tt at
-3.42 mW; both stand in signoff/pending. The specification's settling row is met with a wide
-margin, because the half-period is 25 ns. The settling error at ff_hot rose from 0.0161 % before
-the quick common-mode loop to 0.0418 %, and the held value's change in the hold_isolation row at
-the same corner from 0.0022 to 0.011 mV; both point at the leakage of the lvt CMFB switches at
-125 C from the outputs during the stretched hold, which no run of its own has confirmed yet.
-doc/failures.md gives the analysis of each budget.
+extracted core at 15.59 ns (16.59 ns at ss_hot), and our own power budget of 3.3 mW at tt at 3.42
+mW; both stand in signoff/pending. The specification's settling row is met with a wide margin,
+because the half-period is 25 ns. The settling error at ff_hot rose from 0.0161 % before the quick
+common-mode loop to 0.0418 %, and the held value's change in the hold_isolation row at the same
+corner from 0.0022 to 0.011 mV; the lvt CMFB switches account for most of the first: on a trial copy
+of commit 8b526a8 whose extraction and schematic have those 16 devices as standard-threshold ones,
+settle at ff_hot gives 0.0107 % (t_settle_ns 13.46) and holdiso 0.0084 mV, so the second has another
+cause in part. Off leakage of the lvt devices at 125 C between the outputs and the refresh
+capacitors is the likely path; no run has separated it from their other differences. The standard
+devices are not kept: near mid-rail at ss_cold a standard gate of 4/8 um read 189 kohm, too slow for
+the refresh (doc/review_runs.md). doc/failures.md gives the analysis of each budget.
 
 ## Model
 
