@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kraalhold import model
-from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
 
 SOURCE_OHM = 50
 BIAS_A = 20e-6
@@ -297,17 +297,6 @@ def read_time(index, first=FIRST_READ_RISE):
     return 25e-9 + 50e-9 * (first - 1 + PERIODS_PER_LEVEL * index)
 
 
-def first_read_rise(environment):
-    """The first read's clock rise, from SIGNOFF_LEAD where signoff sets it."""
-    text = environment.get("SIGNOFF_LEAD")
-    if text is None:
-        return FIRST_READ_RISE
-    value = float(text)
-    if value != int(value) or value < 4:
-        raise BenchError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
-    return int(value)
-
-
 def staircase_sources(vdd, levels, first=FIRST_READ_RISE):
     """PWL pairs of both sides: level 0 from the start, each next one in mid-hold before its reads."""
     half = vdd / 2
@@ -552,7 +541,7 @@ def main(argv=None):
         temp = float(os.environ["SIGNOFF_TEMP"])
         nextstage = without_includes(arguments.nextstage)
 
-        first = first_read_rise(os.environ)
+        first = lead_periods(os.environ, FIRST_READ_RISE)
         levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, first)
         parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
         extra["cm_drift_mv"] = timing["cm_drift_mv"]

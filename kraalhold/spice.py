@@ -16,6 +16,20 @@ class SpiceError(RuntimeError):
     pass
 
 
+def lead_periods(environment, default):
+    """A bench's lead-in in clock periods: SIGNOFF_LEAD where `signoff sim --at lead=N` sets it, else default."""
+    text = environment.get("SIGNOFF_LEAD")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value is None or value != int(value) or value < 4:
+        raise SpiceError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
+    return int(value)
+
+
 def without_includes(path):
     """A subcircuit file's text without its .include lines, for decks whose netlist holds those cells."""
     return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))

@@ -17,7 +17,7 @@ import numpy as np
 
 from kraalhold.netlist import logical_lines, split_parameters
 from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
-from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
 
 OP_TOLERANCE = 10e-3
 
@@ -262,17 +262,6 @@ wrdata ti_cm_sample.txt ti
 """
 
 
-def lead_rise(environment):
-    """The clock rise after which the transient is read, from SIGNOFF_LEAD where signoff sets it."""
-    text = environment.get("SIGNOFF_LEAD")
-    if text is None:
-        return LEAD_RISE
-    value = float(text)
-    if value != int(value) or value < 4:
-        raise StabError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
-    return int(value)
-
-
 def deck_text(header, netlist, vdd, nextstage, lead=LEAD_RISE):
     core_break = break_control_net(Path(netlist).read_text())
     return DECK.format(
@@ -389,7 +378,7 @@ def main(argv=None):
             os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]),
             Path(args.nextstage).resolve(),
-            lead_rise(os.environ),
+            lead_periods(os.environ, LEAD_RISE),
         )
     except (SpiceError, LoopError, OSError, ValueError) as error:
         print(f"kraalhold.stab: error: {error}", file=sys.stderr)

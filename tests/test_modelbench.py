@@ -92,12 +92,7 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
     assert "missing environment" in capsys.readouterr().err
 
 
-def test_first_read_defaults_to_the_cut_lead_in_and_follows_signoff():
+def test_first_read_defaults_to_the_cut_lead_in():
     assert modelbench.FIRST_READ_RISE == 14
     # rise 14 comes 13 periods after the first rise at 25 ns
     assert modelbench.read_time(0) == pytest.approx(675e-9)
-    assert modelbench.first_read_rise({}) == 14
-    assert modelbench.first_read_rise({"SIGNOFF_LEAD": "34.0"}) == 34
-    for text in ("3", "16.5"):
-        with pytest.raises(BenchError, match="whole number"):
-            modelbench.first_read_rise({"SIGNOFF_LEAD": text})

@@ -1,6 +1,6 @@
 import pytest
 
-from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
 
 
 def test_deck_that_runs_gives_its_log(tmp_path):
@@ -39,3 +39,12 @@ def test_includes_are_dropped(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".include other.spice\n.subckt cell a b\nr1 a b 1k\n.ends cell\n")
     assert without_includes(path) == ".subckt cell a b\nr1 a b 1k\n.ends cell"
+
+
+def test_lead_periods_follows_signoff_and_refuses_what_is_no_whole_period():
+    assert lead_periods({}, 14) == 14
+    assert lead_periods({"SIGNOFF_LEAD": "41"}, 14) == 41
+    assert lead_periods({"SIGNOFF_LEAD": "34.0"}, 14) == 34
+    for text in ("2", "3", "14.5", "16.5", "abc", ""):
+        with pytest.raises(SpiceError, match="whole number"):
+            lead_periods({"SIGNOFF_LEAD": text}, 14)

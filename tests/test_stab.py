@@ -7,7 +7,6 @@ from kraalhold.stab import (
     StabError,
     break_control_net,
     check_operating_point,
-    lead_rise,
     log_figure,
     loop_margin,
     operating_point,
@@ -130,13 +129,8 @@ def test_missing_and_garbled_files_fail(tmp_path):
         read_ratio(nan)
 
 
-def test_lead_defaults_to_the_cut_lead_in_and_follows_signoff():
+def test_lead_defaults_to_the_cut_lead_in():
     assert LEAD_RISE == 14
-    assert lead_rise({}) == 14
-    assert lead_rise({"SIGNOFF_LEAD": "41"}) == 41
-    for text in ("2", "14.5"):
-        with pytest.raises(StabError, match="whole number"):
-            lead_rise({"SIGNOFF_LEAD": text})
 
 
 def test_log_figure_needs_one_finite_line():
