@@ -24,7 +24,9 @@ SCALARS = {
     "vdd_v": "supply",
     "temp_c": "temperature",
     "vic_v": "input common mode",
-    "vcm_out_v": "output common mode in hold",
+    "vcm_out_v": "output common mode in hold at vd = 0",
+    "vcm_out_lo_v": "output common mode in hold at vd = -0.6 V",
+    "vcm_out_hi_v": "output common mode in hold at vd = +0.6 V",
     "r_source_ohm": "source resistance, each side",
     "r_bottom_ohm": "bottom-plate switch at vcmx",
     "cs_p_f": "sampling capacitance, input plate to summing node, p side",
@@ -42,10 +44,17 @@ SCALARS = {
     "t_track_s": "bottom plates closed",
     "t_hold_s": "flip switches closed until the held value is read",
 }
+# input_cap is one side's input pin with the switch closed and its plate moving alike, plate_cap
+# one side's input plate with Cs included
 TABLES = {
     "switch": ("v", "r_ohm"),
     "noise": ("f_hz", "v2_hz"),
+    "input_cap": ("v", "c_f"),
+    "plate_cap": ("v", "c_f"),
 }
+
+# step of the central difference that gives a source's slope
+SLOPE_STEP_S = 1e-12
 
 
 # an ideal OTA has infinite gain and gm; wiring between output and summing node can couple either way
@@ -101,15 +110,56 @@ def check_parameters(parameters):
 
 # Sampling
 
+def swept_value(parameters, name, voltage):
+    """A table of the switch deck at the given input voltages, which must lie inside its sweep."""
+    x_name, y_name = TABLES[name]
+    table = parameters[name]
+    if np.any(voltage < table[x_name][0] - 1e-9) or np.any(voltage > table[x_name][-1] + 1e-9):
+        raise ModelError(
+            f"input {np.min(voltage):.3f} to {np.max(voltage):.3f} V leaves the {name} sweep "
+            f"{table[x_name][0]:.3f} to {table[x_name][-1]:.3f} V"
+        )
+    return np.interp(voltage, table[x_name], table[y_name])
+
+
 def switch_resistance(parameters, voltage):
     """Input switch on-resistance at the voltage it passes, from the conductance sweep."""
-    table = parameters["switch"]
-    if np.any(voltage < table["v"][0] - 1e-9) or np.any(voltage > table["v"][-1] + 1e-9):
-        raise ModelError(
-            f"input {np.min(voltage):.3f} to {np.max(voltage):.3f} V leaves the switch sweep "
-            f"{table['v'][0]:.3f} to {table['v'][-1]:.3f} V"
-        )
-    return np.interp(voltage, table["v"], table["r_ohm"])
+    return swept_value(parameters, "switch", voltage)
+
+
+def source_loading_drop(parameters, voltage, slope):
+    """Drop across the source resistance from the switch's own capacitance on the input pin.
+
+    The input switch's wells and channel load inp with C_in(v), which the source charges at
+    C_in(v) dv/dt. The drop lags the signal, and the change of C_in over the swing bends it.
+    """
+    return parameters["r_source_ohm"] * swept_value(parameters, "input_cap", voltage) * slope
+
+
+def plate_loading_drop(parameters, voltage, slope):
+    """Drop across the source and the switch from the input plate's capacitance beyond Cs.
+
+    The flip switch and the input switch's far side load the plate. That current passes the
+    source resistance and R_on but not the bottom-plate switch, so it is taken apart from Cs.
+    """
+    sampling = (parameters["cs_p_f"] + parameters["cs_n_f"]) / 2
+    parasitic = swept_value(parameters, "plate_cap", voltage) - sampling
+    resistance = parameters["r_source_ohm"] + switch_resistance(parameters, voltage)
+    return resistance * parasitic * slope
+
+
+def loaded_source(parameters, source):
+    """The source as the sampling capacitor sees it, less both loading drops.
+
+    Each drop is small against the signal, so it is taken at the source's own voltage and slope.
+    """
+    def drive(t):
+        t = np.asarray(t, dtype=float)
+        voltage = source(t)
+        slope = (source(t + SLOPE_STEP_S) - source(t - SLOPE_STEP_S)) / (2 * SLOPE_STEP_S)
+        return (voltage - source_loading_drop(parameters, voltage, slope)
+                - plate_loading_drop(parameters, voltage, slope))
+    return drive
 
 
 def sampled_through_switch(parameters, source, times, start, side_cs):
@@ -218,14 +268,28 @@ def open_loop_gain(parameters, vd):
     return np.where(value > 0, 1 / np.maximum(value, 1e-300), np.inf)
 
 
+def output_common_mode(parameters, vd):
+    """Held output common mode against the differential output, a parabola through the three levels.
+
+    The drawn core's halves are not alike, so the held common mode moves with the signal. Through
+    the halves' mismatch its curvature gives a second harmonic.
+    """
+    levels = [-0.6, 0.0, 0.6]
+    values = [parameters["vcm_out_lo_v"], parameters["vcm_out_v"], parameters["vcm_out_hi_v"]]
+    return np.polyval(np.polyfit(levels, values, 2), vd)
+
+
 def static_hold(parameters, sampled):
     """Held differential output once settled, with finite A(vd), Cp and the halves' mismatch."""
     s, t, delta = half_circuit_terms(parameters)
-    offset_drive = delta * (parameters["vcm_out_v"] - parameters["vic_v"])
-    vd = (t * sampled - offset_drive) / s
+
+    def offset_drive(vd):
+        return delta * (output_common_mode(parameters, vd) - parameters["vic_v"])
+
+    vd = (t * sampled - offset_drive(0.0)) / s
     for _ in range(50):
         gain = open_loop_gain(parameters, vd)
-        updated = (t * sampled - offset_drive) / (s + 1 / gain)
+        updated = (t * sampled - offset_drive(vd)) / (s + 1 / gain)
         if np.max(np.abs(updated - vd)) < 1e-12:
             return updated
         vd = updated
@@ -320,7 +384,7 @@ def sine_record(parameters, frequency, amplitude_vpp, samples=RECORD_SAMPLES):
         # A window starts where the previous sample left the plate. Tracking lasts over 20 time
         # constants, so the source's value there stands in for that sample.
         start = source(times - 1 / SAMPLE_RATE)
-        sampled.append(sampled_through_switch(parameters, source, times, start, cs))
+        sampled.append(sampled_through_switch(parameters, loaded_source(parameters, source), times, start, cs))
     return hold(parameters, sampled[0] - sampled[1])
 
 

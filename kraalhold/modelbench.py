@@ -8,13 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from kraalhold import model
+from kraalhold import model, thd
 from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
 
 SOURCE_OHM = 50
 BIAS_A = 20e-6
 PROBE_HZ = 1e6
 SWITCH_SPAN_V = 0.35
+CAP_STEP_V = 0.05
+CAP_POINTS = int(round(2 * SWITCH_SPAN_V / CAP_STEP_V)) + 1
 TARGET_TOLERANCE_V = 2e-3
 
 # clock as in the whole-circuit benches: high samples, low holds
@@ -200,12 +202,51 @@ let r_p = 1m/abs(i(vswp))
 let r_n = 1m/abs(i(vswn))
 wrdata switch.txt r_p r_n
 echo "mp switch_done 1"
+
+* Capacitances at 1 MHz with pins and plates moving alike, so that no current crosses the
+* switches: what the pins draw besides the plates' current, and what each plate draws.
+setplot const
+let capn = 0
+while capn < {cap_points}
+  let caplevel = {switch_low} + capn*{cap_step}
+  alter @vinw[dc] = $&caplevel
+  alter @vinw[acmag] = 1
+  ac lin 1 {probe} {probe}
+  let c_in = imag(i(vswp) + i(vswn) - i(vinw))/(2*{omega})
+  let c_plate = -imag(i(vswp) + i(vswn))/(2*{omega})
+  echo "cap $&caplevel $&c_in $&c_plate"
+  destroy all
+  setplot const
+  let capn = capn + 1
+end
 .endc
 .end
 """
 
 
 GAIN_LEVELS = {"lo": -0.6, "mid": 0.0, "hi": 0.6}
+
+
+def capacitance_tables(text, count):
+    """Input-pin and plate capacitance of one side at each level of the switch deck's 'cap' lines."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "cap":
+            if len(fields) != 4:
+                raise BenchError(f"garbled capacitance line: {line.strip()!r}")
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise BenchError(f"garbled capacitance line: {line.strip()!r}") from None
+    if len(rows) != count:
+        raise BenchError(f"the switch deck printed {len(rows)} capacitance levels, expected {count}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BenchError("a capacitance is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError("the capacitance levels do not rise")
+    return {"v": table[:, 0], "c_f": table[:, 1]}, {"v": table[:, 0], "c_f": table[:, 2]}
 
 
 def gain_points(common_modes, vic, names=("mid", "hi", "lo")):
@@ -221,7 +262,7 @@ def gain_points(common_modes, vic, names=("mid", "hi", "lo")):
 
 # Whole-circuit staircase
 
-STAIRCASE = """* kraal-hold model bench: held-value staircase on the transistors
+WHOLE_CIRCUIT = """* kraal-hold model bench: {title}
 .include {header}
 .include {netlist}
 {nextstage}
@@ -232,8 +273,8 @@ vddn vddnext 0 {vdd}
 vhalf half 0 {half}
 ibias vdd ibias {bias}
 
-vsp srcp 0 pwl({pwl_p})
-vsn srcn 0 pwl({pwl_n})
+vsp srcp 0 {drive_p}
+vsn srcn 0 {drive_n}
 rsp srcp inp {source}
 rsn srcn inn {source}
 
@@ -246,8 +287,9 @@ xvcm vdd vss vcmo vcmx sh_vcm
 xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b sh_core
 xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
+"""
 
-.control
+STAIRCASE_CONTROL = """.control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(half) v(p2) v(p1a) v(xcore.xp) v(xcore.xn)
 tran 50p {stop}n
@@ -290,6 +332,75 @@ echo "mp staircase_done 1"
 .endc
 .end
 """
+
+
+# Sine record on the transistors, as the THD bench takes it: 29 cycles of 9.0625 MHz in 64 held
+# samples, the first read at clock rise first. The sine moves 163.125 degrees a period, so the
+# phase keeps the samples where the THD bench puts them.
+RECORD_SAMPLES = 64
+RECORD_CYCLES = 29
+
+RECORD_CONTROL = """.control
+set num_threads=1
+save v(outp) v(outn) v(clk) v(half)
+tran 50p {stop}n
+let vdiff = v(outp) - v(outn)
+let k = 0
+while k < {samples}
+  let nrise = {first} + k
+  meas tran tk when v(clk)=v(half) rise=$&nrise
+  meas tran vk find vdiff at=$&tk
+  echo "sample $&k $&vk"
+  let k = k + 1
+end
+echo "mp record_done 1"
+.endc
+.end
+"""
+
+
+def record_phase_deg(first):
+    return 17 + (41 - first) * 163.125
+
+
+def record_values(text, count):
+    """The held differential samples of the record deck's 'sample' lines, in order."""
+    samples = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "sample":
+            if len(fields) != 3:
+                raise BenchError(f"garbled sample line: {line.strip()!r}")
+            try:
+                samples[int(float(fields[1]))] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"garbled sample line: {line.strip()!r}") from None
+    if sorted(samples) != list(range(count)):
+        raise BenchError(f"the record printed samples {sorted(samples)[:3]}..., expected 0 to {count - 1}")
+    values = np.array([samples[index] for index in range(count)])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a sample of the record is not finite")
+    return values
+
+
+def transistor_record(folder, header, netlist, nextstage, vdd, first=FIRST_READ_RISE):
+    """THD of the whole circuit's own 64-sample record at this corner."""
+    half = vdd / 2
+    deck = WHOLE_CIRCUIT.format(
+        title="64-sample sine record on the transistors", header=header, netlist=netlist,
+        nextstage=nextstage, vdd=vdd, half=half, bias=BIAS_A, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
+        drive_p=f"sin({half} 0.3 9.0625meg 0 0 {record_phase_deg(first)})",
+        drive_n=f"sin({half} -0.3 9.0625meg 0 0 {record_phase_deg(first)})",
+    ) + RECORD_CONTROL.format(
+        samples=RECORD_SAMPLES, first=first, stop=f"{((first + RECORD_SAMPLES - 1) * 50e-9 + 25e-9) * 1e9:.1f}",
+    )
+    text = run_deck(folder, "record", deck)
+    log_values(text, ["record_done"])
+    record = record_values(text, RECORD_SAMPLES)
+    try:
+        return thd.thd_dbc(record, RECORD_CYCLES)
+    except thd.RecordError as error:
+        raise BenchError(f"transistor record: {error}") from None
 
 
 def read_time(index, first=FIRST_READ_RISE):
@@ -390,14 +501,18 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
                   ["c_sum_p_f", "c_sum_n_f", "cs_p_f", "cs_n_f", "c_out_sum_p_f", "c_out_sum_n_f",
                    "c_load_p_f", "c_load_n_f"]),
         "switches": (SWITCHES.format(vic=vic) + SWITCH_CONTROL.format(
-                         switch_low=round(vic - SWITCH_SPAN_V, 3), switch_high=round(vic + SWITCH_SPAN_V, 3)),
+                         switch_low=round(vic - SWITCH_SPAN_V, 3), switch_high=round(vic + SWITCH_SPAN_V, 3),
+                         cap_points=CAP_POINTS, cap_step=CAP_STEP_V, probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                      ["r_bottom_ohm", "switch_done"]),
     }
     values = {}
+    logs = {}
     for name, (body, expected) in decks.items():
         deck = HEAD.format(title=name, **common) + body
-        found = log_values(run_deck(folder, name, deck), expected)
+        logs[name] = run_deck(folder, name, deck)
+        found = log_values(logs[name], expected)
         values.update({key: value for key, value in found.items() if key not in values})
+    input_cap, plate_cap = capacitance_tables(logs["switches"], CAP_POINTS)
     targets = (("out_mid_v", 0.0), ("out_hi_v", 0.6), ("out_lo_v", -0.6), ("cm_mid_v", common_modes["mid"][0]))
     for name, target in targets:
         if abs(values[name] - target) > TARGET_TOLERANCE_V:
@@ -413,6 +528,8 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
         "temp_c": temp,
         "vic_v": vic,
         "vcm_out_v": common_modes["mid"][0],
+        "vcm_out_lo_v": common_modes["lo"][0],
+        "vcm_out_hi_v": common_modes["hi"][0],
         "r_source_ohm": SOURCE_OHM,
         "r_bottom_ohm": values["r_bottom_ohm"],
         "cs_p_f": values["cs_p_f"],
@@ -429,12 +546,12 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
         "i_slew_a": slew,
         "switch": {"v": switch[:, 0], "r_ohm": (switch[:, 1] + switch[:, 3]) / 2},
         "noise": {"f_hz": noise[:, 0], "v2_hz": noise[:, 1] ** 2},
+        "input_cap": input_cap,
+        "plate_cap": plate_cap,
     }
     extra = {
         "switch_dr_pn_ohm": float(np.max(np.abs(switch[:, 1] - switch[:, 3]))),
         "vcmo_v": values["vcmo_v"],
-        "vcm_out_lo_v": common_modes["lo"][0],
-        "vcm_out_hi_v": common_modes["hi"][0],
         "vcm_sum_v": common_modes["mid"][1],
     }
     return parameters, extra
@@ -444,11 +561,12 @@ def transistor_staircase(folder, header, netlist, nextstage, vdd, first=FIRST_RE
     levels = model.STAIRCASE_LEVELS
     pwl_p, pwl_n = staircase_sources(vdd, levels, first)
     last_read = read_time(len(levels) - 1, first)
-    deck = STAIRCASE.format(
-        header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A,
-        pwl_p=pwl_p, pwl_n=pwl_n, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
-        levels=len(levels), first=first, per_level=PERIODS_PER_LEVEL,
-        stop=f"{(last_read + 5e-9) * 1e9:.1f}",
+    deck = WHOLE_CIRCUIT.format(
+        title="held-value staircase on the transistors", header=header, netlist=netlist,
+        nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
+        drive_p=f"pwl({pwl_p})", drive_n=f"pwl({pwl_n})",
+    ) + STAIRCASE_CONTROL.format(
+        levels=len(levels), first=first, per_level=PERIODS_PER_LEVEL, stop=f"{(last_read + 5e-9) * 1e9:.1f}",
     )
     text = run_deck(folder, "staircase", deck)
     timing = log_values(text, ["t_hold_s", "t_track_s", "staircase_done", "early_cm_v"])
@@ -467,7 +585,7 @@ def transistor_staircase(folder, header, netlist, nextstage, vdd, first=FIRST_RE
 
 # Report
 
-def report(parameters, extra, levels, held, figures):
+def report(parameters, extra, levels, held, figures, thd_transistor):
     gain_transistor = model.gain_error_pp(held, levels)
     fit = np.polyfit(levels, held, 1)
     lines = {
@@ -476,6 +594,8 @@ def report(parameters, extra, levels, held, figures):
         "gain_err_delta_pp": abs(figures["gain_err_model_pp"] - gain_transistor),
         "sfdr_dbc": figures["sfdr_dbc"],
         "thd_dbc": figures["thd_dbc"],
+        "thd_transistor_dbc": thd_transistor,
+        "thd_delta_db": abs(figures["thd_dbc"] - thd_transistor),
         "hd3_dbc": figures["hd3_dbc"],
         "offset_model_mv": figures["offset_model_mv"],
         "offset_transistor_mv": 1e3 * fit[1],
@@ -507,8 +627,8 @@ def report(parameters, extra, levels, held, figures):
         "r_source_ohm": parameters["r_source_ohm"],
         "vcmo_v": extra["vcmo_v"],
         "vcm_out_v": parameters["vcm_out_v"],
-        "vcm_out_lo_v": extra["vcm_out_lo_v"],
-        "vcm_out_hi_v": extra["vcm_out_hi_v"],
+        "vcm_out_lo_v": parameters["vcm_out_lo_v"],
+        "vcm_out_hi_v": parameters["vcm_out_hi_v"],
         "vcm_sum_v": extra["vcm_sum_v"],
         "vic_v": parameters["vic_v"],
         "t_track_ns": 1e9 * parameters["t_track_s"],
@@ -516,7 +636,7 @@ def report(parameters, extra, levels, held, figures):
         "cm_drift_mv": extra["cm_drift_mv"],
     }
     print("# Figures ending _model, sfdr_dbc, thd_dbc, hd3_dbc, tau_ns and noise_* come from the Python model;")
-    print("# _transistor figures from the whole circuit's staircase; the rest are the model's parameters,")
+    print("# _transistor figures from the whole circuit's staircase and sine record; the rest are the model's parameters,")
     print("# from block runs at this corner.")
     for index, (level, value) in enumerate(zip(levels, held)):
         print(f"# staircase level {level:+.3f} V: held {value:+.6f} V (transistors), "
@@ -543,6 +663,7 @@ def main(argv=None):
 
         first = lead_periods(os.environ, FIRST_READ_RISE)
         levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, first)
+        thd_transistor = transistor_record(folder, header, netlist, nextstage, vdd, first)
         parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
         extra["cm_drift_mv"] = timing["cm_drift_mv"]
         parameters["t_track_s"] = timing["t_track_s"]
@@ -553,7 +674,7 @@ def main(argv=None):
     except (SpiceError, model.ModelError, OSError, ValueError) as error:
         print(f"kraalhold.modelbench: error: {error}", file=sys.stderr)
         return 1
-    report(parameters, extra, levels, held, figures)
+    report(parameters, extra, levels, held, figures, thd_transistor)
     return 0
 
 

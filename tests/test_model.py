@@ -15,6 +15,8 @@ def design(**changes):
         "temp_c": 27.0,
         "vic_v": 0.9,
         "vcm_out_v": 0.953,
+        "vcm_out_lo_v": 0.953,
+        "vcm_out_hi_v": 0.953,
         "r_source_ohm": 50.0,
         "r_bottom_ohm": 270.0,
         "cs_p_f": 2.6e-12,
@@ -33,6 +35,8 @@ def design(**changes):
         "t_hold_s": 23.3e-9,
         "switch": {"v": voltage, "r_ohm": np.full_like(voltage, 15.0)},
         "noise": {"f_hz": np.logspace(3, 10, 71), "v2_hz": np.full(71, 1e-17)},
+        "input_cap": {"v": voltage, "c_f": np.zeros_like(voltage)},
+        "plate_cap": {"v": voltage, "c_f": np.full_like(voltage, 2.6e-12)},
     }
     parameters.update(changes)
     return model.check_parameters(parameters)
@@ -47,6 +51,11 @@ def ideal(**changes):
 def parabolic_switch(curvature, centre=0.9):
     voltage = np.linspace(0.5, 1.3, 161)
     return {"v": voltage, "r_ohm": 15.0 + curvature * (voltage - centre) ** 2}
+
+
+def parabolic_capacitance(base, curvature, centre=0.9):
+    voltage = np.linspace(0.5, 1.3, 161)
+    return {"v": voltage, "c_f": base + curvature * (voltage - centre) ** 2}
 
 
 # Known answers
@@ -119,6 +128,72 @@ def test_twice_the_switch_resistance_change_gives_6_db_more_hd3():
         parameters = ideal(switch=parabolic_switch(curvature))
         results.append(model.sine_figures(parameters, cycles=29, samples=64)["hd3_dbc"])
     assert results[1] - results[0] == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def test_source_loading_drop_is_r_times_c_times_slope():
+    # 50 ohm and 1 pF at 0.9 V: 1 V/ns gives 50 mV; the plate's 0.4 pF beyond Cs adds (50 + 15) * 0.4 pF
+    parameters = design(input_cap=parabolic_capacitance(1e-12, 0.0), plate_cap=parabolic_capacitance(3.0e-12, 0.0))
+    assert model.source_loading_drop(parameters, np.array([0.9]), np.array([1e9]))[0] == pytest.approx(0.05, rel=1e-9)
+    assert model.plate_loading_drop(parameters, np.array([0.9]), np.array([1e9]))[0] == pytest.approx(0.026, rel=1e-9)
+    assert model.source_loading_drop(parameters, np.array([0.9]), np.array([-1e9]))[0] == pytest.approx(-0.05, rel=1e-9)
+
+
+def test_constant_loading_capacitance_gives_no_harmonic():
+    flat = ideal(input_cap=parabolic_capacitance(1.3e-12, 0.0), plate_cap=parabolic_capacitance(3.6e-12, 0.0))
+    figures = model.sine_figures(flat, cycles=29, samples=64)
+    assert figures["hd3_dbc"] < -150
+    assert figures["thd_dbc"] < -150
+
+
+@pytest.mark.parametrize("table, base", [("input_cap", 0.8e-12), ("plate_cap", 3.0e-12)])
+def test_twice_the_loading_capacitance_change_gives_6_db_more_hd3(table, base):
+    results = []
+    for curvature in (1e-12, 2e-12):
+        parameters = ideal(**{table: parabolic_capacitance(base, curvature)})
+        results.append(model.sine_figures(parameters, cycles=29, samples=64)["hd3_dbc"])
+    assert results[1] - results[0] == pytest.approx(20 * math.log10(2), abs=0.3)
+    assert results[0] > -120
+
+
+def test_loading_tables_must_cover_the_input():
+    voltage = np.array([0.8, 1.0])
+    narrow = design(input_cap={"v": voltage, "c_f": np.full(2, 1e-12)})
+    with pytest.raises(ModelError, match="leaves the input_cap sweep"):
+        model.sine_figures(narrow, cycles=29, samples=64)
+    parameters = dict(design())
+    parameters["plate_cap"] = {"v": voltage, "c_f": np.array([3e-12, -1e-12])}
+    with pytest.raises(ModelError, match="negative"):
+        model.check_parameters(parameters)
+
+
+def common_mode_bow(curvature):
+    # held common mode 0.953 V at vd = 0, raised by curvature * vd^2 at both ends
+    return dict(vcm_out_lo_v=0.953 + curvature * 0.36, vcm_out_hi_v=0.953 + curvature * 0.36)
+
+
+def test_common_mode_parabola_passes_the_three_levels():
+    parameters = design(vcm_out_lo_v=0.94, vcm_out_hi_v=0.96)
+    assert model.output_common_mode(parameters, np.array([-0.6, 0.0, 0.6])) == pytest.approx([0.94, 0.953, 0.96])
+
+
+def test_common_mode_bow_with_mismatch_gives_a_second_harmonic():
+    # 1 % more Cs on one side turns a common mode of 0.953 + c vd^2 into a differential error
+    # delta c vd^2 / s, whose second harmonic is delta c g A / (2 s) of the fundamental g A
+    mismatch = dict(cs_p_f=2.626e-12, c_sum_p_f=3.626e-12, plate_cap={"v": np.linspace(0.5, 1.3, 3), "c_f": np.full(3, 2.613e-12)})
+    flat = ideal(**mismatch)
+    results = []
+    for curvature in (0.05, 0.1):
+        parameters = ideal(**mismatch, **common_mode_bow(curvature))
+        record = model.sine_record(parameters, 29 / 64 * model.SAMPLE_RATE, 1.2, samples=64)
+        power = np.abs(np.fft.rfft(record)) ** 2
+        results.append(10 * math.log10(power[6] / power[29]))
+        s, t, delta = model.half_circuit_terms(parameters)
+        expected = abs(delta) * curvature * (t / s) * 0.6 / (2 * s)
+        assert 10 ** (results[-1] / 20) == pytest.approx(expected, rel=0.02)
+    assert results[1] - results[0] == pytest.approx(20 * math.log10(2), abs=0.1)
+    record = model.sine_record(flat, 29 / 64 * model.SAMPLE_RATE, 1.2, samples=64)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    assert 10 * math.log10(power[6] / power[29]) < -150
 
 
 def test_flat_switch_gives_no_distortion_from_sampling():

@@ -96,3 +96,50 @@ def test_first_read_defaults_to_the_cut_lead_in():
     assert modelbench.FIRST_READ_RISE == 14
     # rise 14 comes 13 periods after the first rise at 25 ns
     assert modelbench.read_time(0) == pytest.approx(675e-9)
+
+
+def test_capacitance_lines_give_both_tables():
+    text = "cap 0.46 7.3e-13 3.1e-12\nnoise\ncap 0.51 7.4e-13 3.2e-12\ncap 0.56 7.6e-13 3.3e-12\n"
+    input_cap, plate_cap = modelbench.capacitance_tables(text, 3)
+    assert list(input_cap["v"]) == [0.46, 0.51, 0.56]
+    assert list(input_cap["c_f"]) == [7.3e-13, 7.4e-13, 7.6e-13]
+    assert list(plate_cap["c_f"]) == [3.1e-12, 3.2e-12, 3.3e-12]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("cap 0.46 7.3e-13 3.1e-12\n", "printed 1 capacitance levels, expected 2"),
+        ("cap 0.46 7.3e-13\ncap 0.51 7.4e-13 3.2e-12\n", "garbled"),
+        ("cap 0.46 7.3e-13 abc\ncap 0.51 7.4e-13 3.2e-12\n", "garbled"),
+        ("cap 0.46 7.3e-13 nan\ncap 0.51 7.4e-13 3.2e-12\n", "not finite"),
+        ("cap 0.51 7.3e-13 3.1e-12\ncap 0.46 7.4e-13 3.2e-12\n", "do not rise"),
+    ],
+)
+def test_missing_or_garbled_capacitance_lines_fail(text, message):
+    with pytest.raises(BenchError, match=message):
+        modelbench.capacitance_tables(text, 2)
+
+
+def test_record_samples_in_order():
+    text = "sample 1 0.25\nsample 0 -0.5\nsample 2 0.5\n"
+    assert list(modelbench.record_values(text, 3)) == [-0.5, 0.25, 0.5]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("sample 0 -0.5\nsample 2 0.5\n", "expected 0 to 2"),
+        ("sample 0 -0.5\nsample 1\nsample 2 0.5\n", "garbled"),
+        ("sample 0 -0.5\nsample 1 inf\nsample 2 0.5\n", "not finite"),
+    ],
+)
+def test_missing_or_garbled_samples_fail(text, message):
+    with pytest.raises(BenchError, match=message):
+        modelbench.record_values(text, 3)
+
+
+def test_record_phase_keeps_the_thd_bench_samples():
+    # a first read at rise 41 is the THD bench's original phase; each period earlier adds 163.125 deg
+    assert modelbench.record_phase_deg(41) == 17
+    assert modelbench.record_phase_deg(14) == pytest.approx(17 + 27 * 163.125)
