@@ -6,7 +6,7 @@
 * supply, bias and references
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 20u
-xbias vdd 0 ibias vbp vbpc vbnc vbn sh_bias
+xbias vdd 0 ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd 0 vcmo vcmx sh_vcm
 
 * One OTA per output point. A slow servo sets the differential output, the AC probe rides on

@@ -1,16 +1,14 @@
 * Switched-capacitor common-mode feedback
 .include tgate.spice
 
-.subckt cmfb_sc vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b
+.subckt cmfb_sc vdd vss outp outn vcmfb vcmo vbcm p1 p1b p2 p2b
 
-* Each period Cr, charged to vcmo - vbn, is shared with Cc, which leaves Cc/(Cc + Cr) of the
-* common-mode error: a third here by the capacitors alone. The OTA's gates on vcmfb (about
-* 2.9 pF), the charge that Cr draws from vcmo and vbn, and vbp's return through the OTA's PMOS
-* sources raise what is left: on the worst pair of func's lead-in 0.20 at tt and 0.75 at ss_cold,
-* against our target of a half at most (signoff/pending), and the loop settles within 2 mV from
-* the operating point or a supply ramp in at most ten periods. Larger capacitors at the
-* same ratio (0.5 and 1 pF, 1 and 2 pF) left more, 0.65 to 0.80, because Cr then draws more
-* charge from vcmo and vbn.
+* Each period Cr, charged to vcmo - vbcm, is shared with Cc, which leaves Cc/(Cc + Cr) of the
+* common-mode error: a third by the capacitors alone. The rest comes from what the refresh
+* leaves on vcmo and vbcm at the end of the phase, about a tenth of the error between them at
+* ss_hot, so func's lead-in leaves at most 0.44 a period (ss_hot, extracted core). Cr at 0.75 pF
+* left the same, because it kicks the references harder by as much as it lowers the capacitors'
+* share.
 
 * sense capacitors
 XCCP vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07 $ 0.25 pF, kept small because it loads the output in hold
@@ -30,9 +28,9 @@ XSPF rtp vcmfb p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
 XSNO rbn outn p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
 XSNF rtn vcmfb p1 p1b vdd vss tgate_lr wn=4 wp=16 nfp=2
 
-* recharge to vcmo - vbn
+* recharge to vcmo - vbcm
 XRPO rbp vcmo p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
-XRPB rtp vbn p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XRPB rtp vbcm p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
 XRNO rbn vcmo p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
-XRNB rtn vbn p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
+XRNB rtn vbcm p2 p2b vdd vss tgate_lr wn=4 wp=16 nfp=2
 .ends cmfb_sc

@@ -7,8 +7,8 @@
 
 .subckt kraal_hold vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob
 xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
-xbias vdd vss ibias vbp vbpc vbnc vbn sh_bias
+xbias vdd vss ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd vss vcmo vcmx sh_vcm
-xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b sh_core
+xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
 xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
 .ends kraal_hold

@@ -13,9 +13,9 @@ XMIN foldp inn tail tail sky130_fd_pr__pfet_01v8 w=342 l=0.35 nf=19 ad=99.18 as=
 
 * NMOS sinks, 760 uA a side
 XMSP1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=114 l=1.5 nf=19 ad=33.06 as=33.06 pd=239.02 ps=239.02 $ 19 units of 6/1.5 in strong inversion, since the sinks' noise leads; Vdsat 0.22 V at ss_hot fits under the low output
-XMSP2 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=114 l=1.5 nf=19 ad=33.06 as=33.06 pd=239.02 ps=239.02 $ CMFB half, same units
+XMSP2 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=0.5 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02 $ CMFB half, 19 units of 2/0.5: about 0.26 pF on vcmfb against 2.9 pF for 6/1.5 units, so the refresh leaves close to Cc/(Cc + Cr)
 XMSN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=114 l=1.5 nf=19 ad=33.06 as=33.06 pd=239.02 ps=239.02 $ same as XMSP1
-XMSN2 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=114 l=1.5 nf=19 ad=33.06 as=33.06 pd=239.02 ps=239.02 $ same as XMSP2
+XMSN2 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=0.5 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02 $ same as XMSP2
 
 * NMOS cascodes, 280 uA
 XMCNP outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=168 l=0.75 nf=14 ad=48.72 as=48.72 pd=344.12 ps=344.12 $ 14 units of 12/0.75, Vdsat 0.1 V; narrow, because their gate capacitance on the fold node lets their noise through

@@ -10,7 +10,7 @@
 XTG a b on onb vdd vss tgate wn=4 wp=4
 .ends tg_bottom
 
-.subckt sh_core vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b
+.subckt sh_core vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b
 * input switches, open on p1 after the bottom plates
 XSIP inp ap p1 p1b vdd vss tg_in
 XSIN inn an p1 p1b vdd vss tg_in
@@ -50,7 +50,7 @@ XSBN xn vcmx p1a p1ab vdd vss tg_bottom
 
 * amplifier, xp on the inverting input because outp flips onto ap
 XOTA vdd vss xn xp outp outn vcmfb vbp vbpc vbnc vbn ota_fc
-XCMFB vdd vss outp outn vcmfb vcmo vbn p1 p1b p2 p2b cmfb_sc
+XCMFB vdd vss outp outn vcmfb vcmo vbcm p1 p1b p2 p2b cmfb_sc
 
 * Hold load, 4 units of 1.29 pF a side. The output noise falls as the load grows, and
 * 5.2 pF more brings the OTA under the noise row. On the schematic it settles to 0.1 % in

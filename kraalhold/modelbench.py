@@ -43,7 +43,7 @@ HEAD = """* kraal-hold model bench: {title}
 vdd vdd 0 {vdd}
 vhalf half 0 {half}
 ibias vdd ibias {bias}
-xbias vdd 0 ibias vbp vbpc vbnc vbn sh_bias
+xbias vdd 0 ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd 0 vcmo vcmx sh_vcm
 vclosed closed 0 {vdd}
 vopen open 0 0
@@ -59,7 +59,7 @@ vopen open 0 0
 # with the summing nodes far below ground.
 GAIN_POINT = """
 * gain point {name}: slow servo on the differential output, which carries its hold-phase load
-xc{name} vdd 0 in{name}p in{name}n ap{name} an{name} out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+xc{name} vdd 0 in{name}p in{name}n ap{name} an{name} out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
 xf{name} vdd 0 ap{name} an{name} out{name}p out{name}n open closed closed open sh_flip
 xn{name} vdd 0 out{name}p out{name}n closed open closed open half nextstage
 vi{name}p in{name}p 0 {in_p}
@@ -117,7 +117,7 @@ echo "mp noise_done 1"
 # Outputs, input plates and summing nodes all driven, at the mid level's common modes; the next
 # stage hangs on the outputs. The gain point's vcmfb sets the sinks.
 SHORT_CIRCUIT = """
-xcs vdd 0 vcmx vcmx aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn open closed open closed closed open sh_core
+xcs vdd 0 vcmx vcmx aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
 xnexts vdd 0 outsp outsn closed open closed open half nextstage
 vops outsp 0 dc {out_cm} ac 0
 vons outsn 0 dc {out_cm} ac 0
@@ -180,7 +180,7 @@ echo "mp c_load_n_f $&c_load_n"
 # Sampling configuration: 1 mV across each input switch at the swept voltage, and across each
 # bottom-plate switch at vcmx. The outputs are shorted as sh_flip shorts them.
 SWITCHES = """
-xcw vdd 0 inw inw apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn closed open closed open open closed sh_core
+xcw vdd 0 inw inw apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn vbcm closed open closed open open closed sh_core
 vinw inw 0 {vic}
 vswp apw inw dc 1m
 vswn anw inw dc 1m
@@ -282,9 +282,9 @@ vclk clksrc 0 {clock}
 rclk clksrc clk 50
 
 xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
-xbias vdd vss ibias vbp vbpc vbnc vbn sh_bias
+xbias vdd vss ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd vss vcmo vcmx sh_vcm
-xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b sh_core
+xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
 xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 """

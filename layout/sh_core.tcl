@@ -6,6 +6,7 @@ array set size {
     XMT     {pfet_01v8      2304  1     48}
     pair    {pfet_01v8      342   0.35  19}
     sink    {nfet_01v8      114   1.5   19}
+    sinkc   {nfet_01v8      38    0.5   19}
     ncas    {nfet_01v8      168   0.75  14}
     pcas    {pfet_01v8      672   0.75  14}
     psrc    {pfet_01v8      672   1     14}
@@ -58,14 +59,14 @@ foreach {name a b on onb} {
     XSPO rbp outp p1 p1b    XSNO rbn outn p1 p1b
     XSPF rtp vcmfb p1 p1b   XSNF rtn vcmfb p1 p1b
     XRPO rbp vcmo p2 p2b    XRNO rbn vcmo p2 p2b
-    XRPB rtp vbn p2 p2b     XRNB rtn vbn p2 p2b
+    XRPB rtp vbcm p2 p2b    XRNB rtn vbcm p2 p2b
 } {
     set conn(${name}_MN) [list $a $on $b vss]
     set conn(${name}_MP) [list $a $onb $b vdd]
 }
 
 # Ports in schematic order, then inner nets that benches probe
-set ports {vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b}
+set ports {vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b}
 set probes {xp xn vcmfb}
 
 set root [file normalize [file dirname [info script]]/..]
@@ -450,7 +451,7 @@ proc amplifier {} {
     next [row [interleave XMIP XMIN pair [fingers pair] 1] tail $y] 3.0
     next [row [list [list XMCNP ncas [fingers ncas]] [list XMCNN ncas [fingers ncas]]] vss $y] $rowgap
     next [row [interleave XMSP1 XMSN1 sink [fingers sink] 1] vss $y] $rowgap
-    next [row [interleave XMSP2 XMSN2 sink [fingers sink] 1] vss $y] 3.0
+    next [row [interleave XMSP2 XMSN2 sinkc [fingers sinkc] 1] vss $y] 3.0
     next [row [list [list XMCPP pcas [fingers pcas]] [list XMCPN pcas [fingers pcas]]] vdd $y] 3.0
     next [row [list [list XMPP psrc [fingers psrc]] [list XMT XMT [fingers XMT]] [list XMPN psrc [fingers psrc]]] vdd $y] 3.0
 }
