@@ -5,9 +5,12 @@ The plan was reviewed twice before design work started, each time by reviewers w
 specification and the plan and who worked concrete cases by hand. The first round (R1 to R7)
 shaped the plan itself. The second round (V1 to V7) followed the change that switches the signal
 switches' wells and brings out the next stage's phases. Two further cases (S1, S2) came from a
-reading of the plan and are entered here because they held. The last group (N1 to N13) came from
+reading of the plan and are entered here because they held. The group N1 to N15 came from
 measurements on the first cut, the drawn core, the model, the planted faults and CI's cost, and kept the
-plan's blocks while moving its budgets, which the plan allows. Each row names the test or run that
+plan's blocks while moving its budgets, which the plan allows. P1 to P4 came from a review of the
+plan's steps beyond the specification (the bootstrapped mode, the MDAC stage, the core drawn
+again), by a reviewer who had the specification, the plan and the netlists as built. M3 and M4 were
+measured on the built design and entered in the plan's review. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
 
@@ -222,19 +225,20 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        summing nodes' common-mode capacitance); the margin is recorded with each run.
      - model bench at every corner (gain_err_delta_pp)
    * - N11
-     - Losing the advance of p1a (XPH1's phase and advanced outputs swapped, so the bottom plates
-       open 0.6 ns after the input switches) is caught by no row. The function row reads 2.56 mV
-       at tt against 6 mV, and the THD row -75.0 dBc at tt and -61.9 dBc at ss_cold, against
-       -77.3 and -58.5 dBc with the advance. With a 50 ohm source the input switches' charge
-       mostly returns to the source, and at ss_cold the THD is set by something else than the
-       advance, which this reading shows but does not name.
-     - medium: the technique that sets the design apart is not guarded by a row
-     - None yet; finding what sets the THD at ss_cold comes first. The planted clock-generator
-       fault stretches the advance instead (ld=4 in the delay chain), which takes most of the
-       hold and fails the function row at both slow corners.
-     - tests/faults/advance_delay_4um.patch (function row); the lost advance: ``signoff sim`` on
-       copies with the one-line slip, func at tt on commit a7bb2aa, thd at tt and ss_cold on
-       commit 64dfe68
+     - Losing the advance of p1a. The row first read that the loss is caught by no row, from a
+       copy in which XPH1's phase and advanced outputs were swapped. That is another change: in
+       the clock generator p1a is the NOR of eb and pb, and a NOR falls on its first input to
+       rise, so p1a can only fall with p1 when both inputs come after the p1 drivers. With p1a
+       falling with p1 (1 ps after it at ss_cold, 858 ps before it with the advance) the input
+       switches' channel charge lands on Cs, the held gain rises, and func's error is 21.2 mV at
+       tt, 23.2 at ss_cold, 13.2 at ss_hot, 26.2 at ff_cold and 6.04 mV at ff_hot, against 0.63
+       to 1.12 mV with the advance.
+     - medium: the technique that sets the design apart needs a row that guards it
+     - The lost advance is a planted fault of its own, tests/faults/advance_lost.patch (both
+       advanced gates fed from the phase alone), caught by the function row at every corner.
+       The stretched advance (advance_delay_4um) stays as the second clock fault.
+     - [[fault]] advance_lost in signoff/kraal_hold.toml; func with and without the patch at the
+       five corners on commit 7a23d7d
    * - N12
      - The start-up excursion and the slow common-mode loop. After the 1 us supply ramp both
        outputs sat at a rail for 5 or 6 held samples, and the held output common mode came
@@ -249,9 +253,8 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        that pulls vbp and vbpc down and lifts vbnc until vbn is up (doc/failures.md gives each
        step and its trials). No held sample at a rail at any corner, the common mode within 2 mV
        by the 10th held sample from the operating point and the 8th after the ramp, t_start
-       0.375 us at ss_cold. The share of the error left right after the first overshoot is still
-       0.75 at ss_cold, 0.73 at ss_hot and 0.66 at ff_hot, against our own 0.5; it stands in
-       signoff/pending with its six recorded attempts.
+       0.375 us at ss_cold. The share left right after the first overshoot, still 0.75 at
+       ss_cold, was brought under 0.5 by the references of row M3.
      - rows startup, cm_settle_op, cm_settle_ramp, startup_rail and cm_share at every corner
        (CI run ci3); the lead-in study ls3 (datasheet, section on bench lead-ins)
    * - N13
@@ -268,3 +271,93 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        offset at every corner.
      - offset row at five corners in CI run ci3, and that run's CPU time (README); lead-in
        study ls3
+   * - N14
+     - THD at ss_cold, the thinnest margin of the specification's rows (-59.1 dBc against
+       -56 dBc), split by recording the differential signal at every node of the path at each
+       p1a fall in one THD run: the input pins carry -67.3 dBc of third harmonic and the plates
+       -59.3 dBc, all of it lag, and the hold adds under 1 dB. The sampling network sets the
+       figure: the input switch's R_on(v) against Cs and the plate's capacitance, and its own
+       capacitance on the pins, charged through the 50 ohm source.
+     - medium: the model, which carried R_on(v) alone, was 5.6 dB kinder than the transistors
+       there, so its THD sweep in the datasheet was optimistic where it matters
+     - The model gets both loading terms (N15). The bootstrapped input switch, which the plan
+       takes as the next mode, removes the R_on and pin terms at their source.
+     - THD decks with every node recorded at tt, ss_cold, ff_cold and ff_hot (doc/failures.md,
+       "The model's THD against the transistors")
+   * - N15
+     - The model against the transistors on THD. With only R_on(v) it was 5.6 dB kinder at
+       ss_cold and 11 to 19 dB kinder at the other corners. At tt and the fast corners the
+       transistors' record also carries a second harmonic of -81 to -84 dBc, which the
+       schematic lacks (-125 dBc at tt), from the drawn core's asymmetry (finding M4).
+     - medium: the model's long records (the THD sweep, sfdr_model) need its THD to hold
+     - The model bench sweeps the pin's and the plate's capacitance against the level at its
+       corner, the model charges both through the source (and the plate's through R_on), and
+       the held output common mode against the level enters the mismatch term. The bench runs
+       its own 64-sample record, and the project row model_thd holds the difference within
+       2 dB. After three recorded attempts it is met at ss_cold (0.62 dB) and missed by 0.13 to
+       1.35 dB at the other four corners; the row stands in signoff/pending with its analysis.
+     - model_thd at every corner; tests/test_model.py (a constant capacitance gives no harmonic,
+       twice its change gives 6 dB more HD3, a bowed common mode with mismatch gives its known
+       HD2)
+   * - P1
+     - The MDAC stage on sh_core's OTA: 59.6 dB of A0 at the swing's end at ss_hot and a 1 pF pair
+       on the summing node give a stage gain error of 0.3 %, and lifting beta with larger
+       capacitors would load the sample-and-hold far beyond 1 pF per side.
+     - would block the MDAC's gain row
+     - The MDAC gets an OTA of its own (summing-node parasitic at most 0.25 pF, A0 at least
+       70 dB at vcmo +- 0.3 V at ss_hot and ff_hot) with Cs + Cf at most 1 pF per side. Not
+       built yet.
+     - the MDAC's gain row and an OTA gain-over-swing run at both corners, once built
+       (signoff/pending, mdac_stage)
+   * - P2
+     - The lost-advance fault in the bootstrapped configuration: the boosted gate needs 100 to
+       300 ps to fall, so with p1a = p1 the bottom plate still opens first and the fault would not
+       be caught there.
+     - would block that configuration's CI
+     - The lost advance is a fault of the transmission-gate configuration only (N11); the
+       bootstrapped one gets a slip in its own leaf, its body left on the input while off.
+     - [[fault]] advance_lost in signoff/kraal_hold.toml; the bootstrapped configuration's own
+       fault once built (signoff/pending, bootstrap_mode)
+   * - P3
+     - The settling budget was set at ss_cold, but ss_hot is about a nanosecond slower on the
+       extraction, and at the crossing of ff devices, 1.62 V and 125 C the schematic alone takes
+       16.5 ns.
+     - eats the settling margin
+     - Budgets of 15 ns at ss_cold and ss_hot and 18 ns at that crossing on the extraction, with
+       at most 3.0 pF of wiring in a core drawn again. Not met yet: 15.59 and 16.59 ns at ss_cold
+       and ss_hot in CI run ci3.
+     - the settle bench's t_settle_ns at ss_cold and ss_hot (signoff/pending, settle_budget)
+   * - P4
+     - Charge sharing at the bootstrap's turn-on: with a boost capacitor ten times the
+       parasitics, Vboot falls to 0.88 vdd at the top of the range and moves R_on by 4 %.
+     - minor
+     - Boost capacitor at least 20 times the parasitics, Vboot at least 0.94 vdd over the range.
+       Not built yet.
+     - the switch sweep of sh_input_boot at ss_cold and ff_cold, once built (signoff/pending,
+       bootstrap_mode)
+   * - M3
+     - Cr was refreshed against vbn, the gate line of half the sinks, and vcmfb carried about
+       2.9 pF of sink gates against 0.5 pF of Cc, so each move of the sinks' balance point came
+       back on the held common mode several times over. The refresh kicked vcmo, whose 3.9 pF
+       came back at about 0.4 a period, and from the rail start the outputs threw vbpc and vbnc,
+       whose 10 uA diodes came back at 0.5 to 0.6 a period. func.cm_share stayed at 0.75, 0.73
+       and 0.66 at ss_cold, ss_hot and ff_hot.
+     - kept our own row cm_share missed; the loop's tail set the lead-ins
+     - Cr's top plates refreshed to vbcm, a cascoded 40 uA replica of the CMFB half that feeds no
+       OTA gate; the CMFB sink halves as 2/0.5 um units (0.26 pF on vcmfb); vbpc and vbnc at
+       40 uA; vcmo with 0.25 pF, so its kick is gone within the phase. cm_share 0.096 to 0.444
+       on the extracted core, for about 0.18 mW (doc/failures.md, "Common-mode references moved
+       by the refresh").
+     - cm_share at every corner; func with every lead-in sample's bias voltages printed, on the
+       extracted core at the five corners
+   * - M4
+     - The held output common mode moves with the differential signal, 12 to 15 mV between -FS
+       and +FS in func on the extracted core against 0.12 mV on the schematic, so the drawn
+       core's asymmetry makes it. Through the halves' mismatch its bow gives the held output a
+       second harmonic of -81 to -84 dBc at tt, ff_cold and ff_hot.
+     - no row of the specification; it sets the THD at the fast corners and part of the model's
+       difference from the transistors (N15)
+     - None yet. The core is to be drawn again with its halves mirrored and every clock line
+       passing both outputs alike.
+     - func's cm_drift_mv; THD decks with every node recorded at tt and ff_hot, extracted and
+       schematic (doc/failures.md, "The model's THD against the transistors")

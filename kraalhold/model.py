@@ -24,9 +24,7 @@ SCALARS = {
     "vdd_v": "supply",
     "temp_c": "temperature",
     "vic_v": "input common mode",
-    "vcm_out_v": "output common mode in hold at vd = 0",
-    "vcm_out_lo_v": "output common mode in hold at vd = -0.6 V",
-    "vcm_out_hi_v": "output common mode in hold at vd = +0.6 V",
+    "vcm_out_v": "output common mode in hold",
     "r_source_ohm": "source resistance, each side",
     "r_bottom_ohm": "bottom-plate switch at vcmx",
     "cs_p_f": "sampling capacitance, input plate to summing node, p side",
@@ -268,28 +266,14 @@ def open_loop_gain(parameters, vd):
     return np.where(value > 0, 1 / np.maximum(value, 1e-300), np.inf)
 
 
-def output_common_mode(parameters, vd):
-    """Held output common mode against the differential output, a parabola through the three levels.
-
-    The drawn core's halves are not alike, so the held common mode moves with the signal. Through
-    the halves' mismatch its curvature gives a second harmonic.
-    """
-    levels = [-0.6, 0.0, 0.6]
-    values = [parameters["vcm_out_lo_v"], parameters["vcm_out_v"], parameters["vcm_out_hi_v"]]
-    return np.polyval(np.polyfit(levels, values, 2), vd)
-
-
 def static_hold(parameters, sampled):
     """Held differential output once settled, with finite A(vd), Cp and the halves' mismatch."""
     s, t, delta = half_circuit_terms(parameters)
-
-    def offset_drive(vd):
-        return delta * (output_common_mode(parameters, vd) - parameters["vic_v"])
-
-    vd = (t * sampled - offset_drive(0.0)) / s
+    offset_drive = delta * (parameters["vcm_out_v"] - parameters["vic_v"])
+    vd = (t * sampled - offset_drive) / s
     for _ in range(50):
         gain = open_loop_gain(parameters, vd)
-        updated = (t * sampled - offset_drive(vd)) / (s + 1 / gain)
+        updated = (t * sampled - offset_drive) / (s + 1 / gain)
         if np.max(np.abs(updated - vd)) < 1e-12:
             return updated
         vd = updated

@@ -528,8 +528,6 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
         "temp_c": temp,
         "vic_v": vic,
         "vcm_out_v": common_modes["mid"][0],
-        "vcm_out_lo_v": common_modes["lo"][0],
-        "vcm_out_hi_v": common_modes["hi"][0],
         "r_source_ohm": SOURCE_OHM,
         "r_bottom_ohm": values["r_bottom_ohm"],
         "cs_p_f": values["cs_p_f"],
@@ -552,6 +550,8 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
     extra = {
         "switch_dr_pn_ohm": float(np.max(np.abs(switch[:, 1] - switch[:, 3]))),
         "vcmo_v": values["vcmo_v"],
+        "vcm_out_lo_v": common_modes["lo"][0],
+        "vcm_out_hi_v": common_modes["hi"][0],
         "vcm_sum_v": common_modes["mid"][1],
     }
     return parameters, extra
@@ -627,8 +627,8 @@ def report(parameters, extra, levels, held, figures, thd_transistor):
         "r_source_ohm": parameters["r_source_ohm"],
         "vcmo_v": extra["vcmo_v"],
         "vcm_out_v": parameters["vcm_out_v"],
-        "vcm_out_lo_v": parameters["vcm_out_lo_v"],
-        "vcm_out_hi_v": parameters["vcm_out_hi_v"],
+        "vcm_out_lo_v": extra["vcm_out_lo_v"],
+        "vcm_out_hi_v": extra["vcm_out_hi_v"],
         "vcm_sum_v": extra["vcm_sum_v"],
         "vic_v": parameters["vic_v"],
         "t_track_ns": 1e9 * parameters["t_track_s"],

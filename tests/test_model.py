@@ -15,8 +15,6 @@ def design(**changes):
         "temp_c": 27.0,
         "vic_v": 0.9,
         "vcm_out_v": 0.953,
-        "vcm_out_lo_v": 0.953,
-        "vcm_out_hi_v": 0.953,
         "r_source_ohm": 50.0,
         "r_bottom_ohm": 270.0,
         "cs_p_f": 2.6e-12,
@@ -164,36 +162,6 @@ def test_loading_tables_must_cover_the_input():
     parameters["plate_cap"] = {"v": voltage, "c_f": np.array([3e-12, -1e-12])}
     with pytest.raises(ModelError, match="negative"):
         model.check_parameters(parameters)
-
-
-def common_mode_bow(curvature):
-    # held common mode 0.953 V at vd = 0, raised by curvature * vd^2 at both ends
-    return dict(vcm_out_lo_v=0.953 + curvature * 0.36, vcm_out_hi_v=0.953 + curvature * 0.36)
-
-
-def test_common_mode_parabola_passes_the_three_levels():
-    parameters = design(vcm_out_lo_v=0.94, vcm_out_hi_v=0.96)
-    assert model.output_common_mode(parameters, np.array([-0.6, 0.0, 0.6])) == pytest.approx([0.94, 0.953, 0.96])
-
-
-def test_common_mode_bow_with_mismatch_gives_a_second_harmonic():
-    # 1 % more Cs on one side turns a common mode of 0.953 + c vd^2 into a differential error
-    # delta c vd^2 / s, whose second harmonic is delta c g A / (2 s) of the fundamental g A
-    mismatch = dict(cs_p_f=2.626e-12, c_sum_p_f=3.626e-12, plate_cap={"v": np.linspace(0.5, 1.3, 3), "c_f": np.full(3, 2.613e-12)})
-    flat = ideal(**mismatch)
-    results = []
-    for curvature in (0.05, 0.1):
-        parameters = ideal(**mismatch, **common_mode_bow(curvature))
-        record = model.sine_record(parameters, 29 / 64 * model.SAMPLE_RATE, 1.2, samples=64)
-        power = np.abs(np.fft.rfft(record)) ** 2
-        results.append(10 * math.log10(power[6] / power[29]))
-        s, t, delta = model.half_circuit_terms(parameters)
-        expected = abs(delta) * curvature * (t / s) * 0.6 / (2 * s)
-        assert 10 ** (results[-1] / 20) == pytest.approx(expected, rel=0.02)
-    assert results[1] - results[0] == pytest.approx(20 * math.log10(2), abs=0.1)
-    record = model.sine_record(flat, 29 / 64 * model.SAMPLE_RATE, 1.2, samples=64)
-    power = np.abs(np.fft.rfft(record)) ** 2
-    assert 10 * math.log10(power[6] / power[29]) < -150
 
 
 def test_flat_switch_gives_no_distortion_from_sampling():

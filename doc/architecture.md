@@ -28,14 +28,14 @@ any other action must wait for p2o to fall.
 ```
              clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b ──► switches
                                    p2o,p2ob  p2ao,p2aob ──────► next stage
-           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn ──► OTA, CMFB
+           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
    ┌───────────────────────────── sh_core (drawn) ──────────────────────────────┐
    │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
    │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
    │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbn            │
+   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
    └─────────┬───────────────────────────────────────────────────────┬──────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TG p1]─ outn
    TGw: lvt TG with switched wells
@@ -50,10 +50,10 @@ of its parts. The top file only wires the leaf blocks.
 | Block | Ports | Contents |
 |---|---|---|
 | kraal_hold | vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob | top level, instances only |
-| sh_core | vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, input and bottom-plate switches |
+| sh_core | vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, input and bottom-plate switches |
 | sh_flip | vdd vss ap an outp outn p1 p1b p2 p2b | flip switches and the output short |
 | sh_clkgen | vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob | non-overlapping generator with advanced phases and the next stage's buffered copies |
-| sh_bias | vdd vss ibias vbp vbpc vbnc vbn | mirrors and wide-swing cascode bias from the bench current |
+| sh_bias | vdd vss ibias vbp vbpc vbnc vbn vbcm | mirrors and wide-swing cascode bias from the bench current |
 | sh_vcm | vdd vss vcmo vcmx | poly divider with MIM decoupling |
 
 | Pin | Direction | Meaning |
@@ -99,17 +99,32 @@ devices whose own junctions stay reverse biased.
 The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is 3/17 of vdd
 (0.32 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
 the higher level. The output short is a minimum lvt TG. The CMFB switches are lvt TGs of 4/16 um
-with their bodies on the rails (tgate_lr), because the outputs, vcmo, vcmfb and vbn all sit near
+with their bodies on the rails (tgate_lr), because the outputs, vcmo, vcmfb and vbcm all sit near
 mid-rail, where a standard gate at ss_cold and 1.62 V did not finish the refresh within its phase.
 
-The common-mode feedback senses each output with Cc (0.25 pF) onto the control node of half the
-OTA's NMOS sinks. A refresh capacitor Cr (0.49 pF) per side is charged to vcmo - vbn during p2 and
-sits across Cc during p1, so it never loads the outputs while they settle. With Cr twice Cc the
-capacitors alone leave a third of the common-mode error after each period. The loop is quick only if
-its references hold: vcmo comes from a divider of short poly units (17 of about 0.94 kohm, so about
-4 kohm on its 3.9 pF), vbp from a branch three times as wide as a plain copy, and a start-up helper
-in sh_bias pulls vbp and vbpc down and lifts vbnc until vbn is up, so that after the supply ramp the
-outputs never sit at a rail. doc/failures.md gives each step and what it cost.
+The common-mode feedback senses each output with Cc (0.25 pF) onto vcmfb, the gate of the CMFB
+half of the OTA's NMOS sinks. A refresh capacitor Cr (0.49 pF) per side is charged to vcmo - vbcm
+during p2 and sits across Cc during p1, so it never loads the outputs while they settle. With Cr
+twice Cc the capacitors alone leave a third of the common-mode error after each period. The loop is
+quick only while its references hold and little else sits on vcmfb:
+
+- The CMFB half of the sinks is 19 units of 2/0.5 um, which puts about 0.26 pF of gate on vcmfb
+  against the 2.9 pF of the 6/1.5 um units of the other half. Every move of the sinks' balance point
+  comes back on the held common mode (1 + Cg/(2 Cc)) times over.
+- Cr's top plates are refreshed to vbcm, a cascoded replica of the CMFB half in sh_bias (40 uA,
+  0.25 pF) that feeds no OTA gate, rather than to vbn, so the outputs settle near vcmo and no
+  refresh kicks the sinks.
+- vcmo comes from a divider of short poly units (17 of about 0.94 kohm, about 4 kohm at vcmo) with
+  only 0.25 pF, so each refresh kick is gone within the phase.
+- vbpc and vbnc come from 40 uA branches, because from the rail start the outputs throw them by
+  0.1 to 0.2 V and the replica follows them back.
+- vbp comes from a branch three times as wide as a plain copy, and a start-up helper in sh_bias pulls
+  vbp and vbpc down and lifts vbnc until vbn is up, so that after the supply ramp the outputs never
+  sit at a rail.
+
+From the operating point, where the outputs start near a rail, the lead-in of func leaves at most
+0.44 of the error a period (ss_hot) on the extracted core. doc/failures.md gives each step and what
+it cost.
 
 ## The OTA
 

@@ -326,3 +326,82 @@ study run again. What is left to try: refreshing Cr against a reference of its o
 vbn, or a smaller refresh share while the error is large. Runs: func with each clock rise's held
 common mode and bias voltages printed, at ss_cold and ss_hot, and func at ss_cold, ss_hot and
 ff_hot (with tt and ff_cold for the 3.9 pF trial), each on its own copy of commit c3b0b26.
+
+## The model's THD against the transistors
+
+Symptom: the model's THD was 5.6 dB kinder than the THD bench at ss_cold (-64.1 against
+-58.5 dBc at b681ffe) and 11 to 19 dB kinder at tt, ff_cold and ff_hot, where the transistors give
+-75.9, -83.4 and -81.9 dBc (CI run ci3). The model bench now runs its own 64-sample record at its
+corner and holds the difference (model_thd, at most 2 dB).
+
+Cause: the record at each node of the sampling path, taken at every p1a fall in one THD run
+(toolnotes, "Finding where distortion comes from"), splits the held third harmonic. At ss_cold
+the input pins already carry -67.3 dBc and the plates -59.3 dBc, all of it lag (79 to 91 deg), so
+the sampling network sets the figure. Two parts of it were missing from the model. The input
+switch loads inp with 0.73 to 1.00 pF at ss_cold (0.79 to 1.04 pF at tt) against the level, and the
+plate ap carries 0.6 to 1.2 pF beyond Cs from the flip switch and the input switch's far side, whose
+current passes the source and R_on but not the bottom-plate switch. At tt, ff_cold and ff_hot the
+held record has a second harmonic of -81 to -84 dBc that neither node before the hold carries
+(-106 to -115 dBc at the input pins). The same decks on the schematic give -125 and -118 dBc for it
+at tt and ff_hot, so it comes from the drawn core's asymmetry (review finding M4). The transistors'
+staircase bends the same way (-2.1e-4 /V of curvature at tt), and the held common mode bows by
+8 mV over the staircase.
+
+Attempts, each model at every corner against the transistor THD of CI run ci3:
+1. The source-loading term (the pin's capacitance, swept at the corner, charged through 50 ohm)
+   alone left the model 11.6, 4.1, 5.2, 22.1 and 11.5 dB kinder at tt, ss_cold, ss_hot, ff_cold and
+   ff_hot.
+2. With the plate's capacitance beyond Cs charged through the source and R_on as well: 4.8, 0.6,
+   2.2, 13.1 and 11.4 dB.
+3. With the held output common mode against the level (a parabola through the staircase's three
+   levels) in the mismatch term as well, model bench runs mb on commit 1f88fbf: 3.35, 0.62, 2.13,
+   2.68 and 2.92 dB. The model's staircase then bent by -2.0e-4, -0.9e-4 and -1.8e-4 /V at tt,
+   ss_cold and ff_hot against the transistors' -2.1e-4, -1.1e-4 and -2.0e-4 /V, so the term
+   carries the second harmonic. After the common-mode loop's change (pre-release run ciA, commit
+   f54d9de) it met the row at four corners (tt 2.60 dB). Its linear part, though, moved the
+   model's gain error away from the transistors' (model_gain_error 0.0512 pp at ff_cold in run
+   ciA, past the specification's 0.05 pp, against 0.0267 pp without it), because that part has the
+   sign opposite to the gap that review row N10 describes. The term was taken out again.
+The first two were evaluated with kraalhold.model on the parameter files of model bench runs on
+commit 7a23d7d, with the capacitance tables of the same switch deck run by hand. Without the third
+term, on the parameter files of run ciA, the model is 3.45, 0.84, 0.92, 8.57 and 6.07 dB from the
+transistors' record, so the row stays pending (signoff/pending): at tt
+the sampled charge carries -78.2 dBc of third harmonic against the model's -80.9 dBc, the
+difference a term near -88 dBc at 133 deg that neither loading term explains, and at tt and the fast
+corners the transistors' second harmonic, which the model no longer carries, and their third stay
+above the model's. Runs: THD decks with
+every node recorded at tt, ss_cold, ff_cold and ff_hot on commit 7a23d7d (and at tt, ss_cold and
+ff_hot on its schematic), an AC sweep of the sampling configuration at the five corners, and the
+model bench at the five corners.
+
+## Common-mode references moved by the refresh
+
+Symptom: after the steps above, func.cm_share stayed at 0.75 (ss_cold), 0.73 (ss_hot) and 0.66
+(ff_hot) on the extracted core (review finding M3). Cause: three things carried the held common
+mode after the first periods from the rail start. (1) Cr was refreshed against vbn, the gate line
+of half the sinks, and vcmfb carried about 2.9 pF of sink gates against 0.5 pF of Cc, so every
+move of the sinks' balance point came back on the outputs about seven times over in the hold.
+(2) Each refresh kicks its references by a share of the error. vcmo's 3.9 pF came back at about
+0.4 a period, and the common mode overshot and then followed it down. (3) From the rail the
+outputs throw vbpc by up to 0.18 V and vbnc by 0.1 V. Their 10 uA diodes brought them back at 0.5
+to 0.6 a period, and the common mode followed through any reference that depends on them. Fix: Cr's
+top plates refreshed to vbcm, a cascoded 40 uA replica of the CMFB half with 0.25 pF; the CMFB
+sink halves as 19 units of 2/0.5 um (about 0.26 pF on vcmfb); vbpc and vbnc at 40 uA with their
+diodes four times as wide; vcmo with 0.25 pF. func.cm_share on the extracted core is now 0.096
+(ss_cold), 0.444 (ss_hot), 0.399 (tt), 0.372 (ff_cold) and 0.389 (ff_hot). At ss_cold the common
+mode still overshoots by 0.85 mV, under the row's 1 mV floor. The change costs about 0.18 mW (the
+replica 72 uW and the faster cascode lines 104 uW). Against CI run ci3, pre-release run ciA on
+commit f54d9de also gives power 3.60 against 3.42 mW, t_settle_ns 16.63 and 18.53 against 15.59 and
+16.59 ns at ss_cold and ss_hot, THD at ss_cold -58.92 against -59.14 dBc, noise at ff_hot 116.7
+against 114.2 uV, offset 1.37 against 1.21 mV (ff_cold) and hold_isolation 0.046 against 0.011 mV,
+each row still met; the settling error at ff_hot fell from 0.0418 to 0.0147 %. Trials on the schematic at ss_cold and ss_hot (and
+the other corners where named): short CMFB sink halves alone 0.850 and 0.501, because the short
+devices' current follows the fold node and so vbnc's return; with a 20 uA replica reference 0.806
+and 0.500 (tt 0.413, ff_cold 0.449, ff_hot 0.450); with vcmo's capacitor at 10 pF worse at ss_cold;
+a replica of the 6/1.5 um sinks under the old sinks 0.789 and 0.505; Cr at 0.75 pF 1.41 and 0.509;
+CMFB sink halves at 0.75 um 1.68 and 0.501; with vbpc, vbnc and vcmo held by ideal sources 0.490 and
+0.442, so the references, not the loop, set the rest. Then on the extracted core at ss_cold: vcmo at
+1 pF left 0.753 (the 3 mV overshoot counted), at 2 pF 2.21 (an overshoot pair), the divider 1.5 and
+2 times as wide (0.10 and 0.19 mW) 0.440 and 0.475 without an overshoot, and with 0.25 pF as well
+0.449 (ss_hot 0.424). Runs: func with every lead-in sample's common mode and bias voltages printed,
+on copies of the tree, one per trial and corner.
