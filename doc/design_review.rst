@@ -291,14 +291,15 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        schematic lacks (-125 dBc at tt), from the drawn core's asymmetry (finding M4).
      - medium: the model's long records (the THD sweep, sfdr_model) need its THD to hold
      - The model bench sweeps the pin's and the plate's capacitance against the level at its
-       corner, the model charges both through the source (and the plate's through R_on), and
-       the held output common mode against the level enters the mismatch term. The bench runs
-       its own 64-sample record, and the project row model_thd holds the difference within
-       2 dB. After three recorded attempts it is met at ss_cold (0.62 dB) and missed by 0.13 to
-       1.35 dB at the other four corners; the row stands in signoff/pending with its analysis.
+       corner, and the model charges both through the source (and the plate's through R_on).
+       The bench runs its own 64-sample record, and the project row model_thd holds the
+       difference within 2 dB. After three recorded attempts it is met at ss_cold and ss_hot
+       (0.84 and 0.92 dB) and missed at tt, ff_cold and ff_hot (3.45, 8.57 and 6.07 dB, run
+       ci7); the row stands in signoff/pending with its analysis. A term for the held common
+       mode's bow met it at four corners but took model_gain_error past 0.05 pp, so it was
+       taken out.
      - model_thd at every corner; tests/test_model.py (a constant capacitance gives no harmonic,
-       twice its change gives 6 dB more HD3, a bowed common mode with mismatch gives its known
-       HD2)
+       twice its change gives 6 dB more HD3)
    * - P1
      - The MDAC stage on sh_core's OTA: 59.6 dB of A0 at the swing's end at ss_hot and a 1 pF pair
        on the summing node give a stage gain error of 0.3 %, and lifting beta with larger

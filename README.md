@@ -11,144 +11,91 @@ feedback, bias, references and the non-overlapping clock generator.
 ```
              clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b ──► switches
                                    p2o,p2ob  p2ao,p2aob ──────► next stage
-           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn ──► OTA, CMFB
+           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
    ┌───────────────────────────── sh_core ──────────────────────────────────────┐
    │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
    │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
    │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbn            │
+   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
    └─────────┬───────────────────────────────────────────────────────┬──────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TGw p1]─ outn
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```
 
-The drawn core, 309.7 by 473.5 um, with the two Cs arrays and the hold load on the right
+The drawn core, 311.0 by 469.6 um, with the two Cs arrays and the hold load on the right
 (doc/layout.md):
 
 ![sh_core layout](doc/sh_core_layout.png)
 
 ## Results
 
-doc/datasheet.md is the datasheet, with every corner's figures, the model at each corner, the
-lead-in study of the benches and the curves of `make datasheet`.
-
-Every figure below comes from run ci3: `.ci/run` with an empty HOME on a clean clone of commit
-c3b0b26, which runs `make layout extract` and then `signoff run` on each configuration, at the
-five corners of the specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or
-125 C). In that run sh_core is its drawn layout, extracted with its wiring capacitance
-(doc/layout.md), and the other four blocks (sh_flip, sh_clkgen, sh_bias, sh_vcm), which have no
-layout, are their schematics. signoff's table words each row "met on the schematic" and its
-values.csv names the netlist "schematic", although every deck of the run holds sh_core as the
-extraction (each of the 187 run folders' cells.spice heads its subcircuit "sh_core, extracted by
-the project"). The Source column gives what the decks hold, and signoff/pending keeps the wording
-as a tool item. The worst corner is named.
-
-signoff ended run ci3 with **SIGNOFF OPEN** on signoff/kraal_hold.toml and SIGNOFF PASS on
-signoff/sh_core.toml. Every row of the specification is met, offset at all five corners, but the
-stretch row sfdr_model, which gates nothing. What keeps kraal_hold open is our own row cm_share,
-**missed** at ss_cold, ss_hot and ff_hot and listed in signoff/pending: only SIGNOFF PASS is signed
-off.
-
 | Row | Limit | Worst figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.634 mV | tt | extracted core | ci3 | met |
-| function, the same at every corner | at most 6 mV | 1.124 mV | ff_hot | extracted core | ci3 | met |
-| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -59.14 dBc (tt -75.9) | ss_cold | extracted core | ci3 | met |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0418 % | ff_hot | extracted core | ci3 | met |
-| phase_margin, hold-phase differential loop | at least 60 deg | 79.8 deg | ff_cold | extracted core | ci3 | met |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 77.5 deg | ss_cold | extracted core | ci3 | met |
-| offset, sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.21 mV | ff_cold | extracted core | ci3 | met |
-| power, bias reference included | at most 4 mW | 3.42 mW | tt | extracted core | ci3 | met |
-| noise, differential output rms, an estimate from hold .noise plus sampled kT/C | at most 150 uV | 114.2 uV (tt 94.4) | ff_hot | extracted core | ci3 | met |
-| startup, supply ramp to first good held sample | at most 5 us | 0.375 us | ss_cold | extracted core | ci3 | met |
-| model_gain_error, model against transistors, hold-phase gain error | at most 0.05 pp | 0.030 pp | ss_cold | model (parameters from block runs on the extracted core) against the extracted core | ci3 | met |
-| sfdr_model (stretch), 9.0625 MHz at 20 MS/s | at least 66 dBc | 64.2 dBc (tt 94.6) | ss_cold | model | ci3 | **missed**; gates nothing |
-| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.011 mV | ff_hot | extracted core | ci3 | met |
-| cm_settle_op (project row), held samples from the operating point until the output common mode stays within 2 mV | at most 12 | 10 | ss_cold, ff_hot | extracted core | ci3 | met |
-| cm_settle_ramp (project row), the same after the 1 us supply ramp | at most 20 | 8 | ss_cold | extracted core | ci3 | met |
-| startup_rail (project row), held samples after the ramp with an output within 0.1 V of a rail | 0 | 0 | every corner | extracted core | ci3 | met |
-| cm_share (project row), largest share of the common-mode error left after one period | at most 0.5 | 0.752 (tt 0.201, ff_cold 0.278) | ss_cold; also missed at ss_hot 0.731 and ff_hot 0.657 | extracted core | ci3 | **missed**, pending |
+| function_tt, held-value error over a full-scale staircase | at most 6 mV | 0.754 mV | tt | extracted core | ci7 | met |
+| function, the same at every corner | at most 6 mV | 1.042 mV | ff_hot | extracted core | ci7 | met |
+| thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc | -58.92 dBc (tt -77.21) | ss_cold | extracted core | ci7 | met |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0154 % | ss_hot | extracted core | ci7 | met |
+| phase_margin, hold-phase differential loop | at least 60 deg | 81.1 deg | ff_cold | extracted core | ci7 | met |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 79.2 deg | ss_cold | extracted core | ci7 | met |
+| offset, sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.37 mV | ff_cold | extracted core | ci7 | met |
+| power, bias reference included | at most 4 mW | 3.60 mW | tt | extracted core | ci7 | met |
+| noise, differential output rms, an estimate | at most 150 uV | 116.7 uV (tt 97.2) | ff_hot | extracted core | ci7 | met |
+| startup, supply ramp to first good held sample | at most 5 us | 0.325 us | ss_cold | extracted core | ci7 | met |
+| model_gain_error, model against transistors, hold-phase gain error | at most 0.05 pp | 0.029 pp | ss_cold | model against the extracted core | ci7 | met |
+| sfdr_model (stretch), 9.0625 MHz at 20 MS/s | at least 66 dBc | 59.9 dBc (tt 80.8) | ss_cold | model | ci7 | **missed**; gates nothing |
+| hold_isolation (project row), input stepped +FS to -FS during the hold | at most 0.3 mV | 0.046 mV | ff_hot | extracted core | ci7 | met |
+| cm_settle_op (project row), held samples from the operating point until the output common mode stays within 2 mV | at most 12 | 9 | ss_hot, ff_hot | extracted core | ci7 | met |
+| cm_settle_ramp (project row), the same after the 1 us supply ramp | at most 20 | 7 | ss_cold | extracted core | ci7 | met |
+| startup_rail (project row), held samples after the ramp with an output within 0.1 V of a rail | 0 | 0 | every corner | extracted core | ci7 | met |
+| cm_share (project row), largest share of the common-mode error left after one period | at most 0.5 | 0.444 (tt 0.399) | ss_hot | extracted core | ci7 | met |
+| model_thd (project row), model's THD against the transistors' own record | at most 2 dB | 8.57 dB (ss_cold 0.84, ss_hot 0.92) | ff_cold; also missed at tt 3.45 and ff_hot 6.07 | model against the extracted core | ci7 | **missed**, pending |
 
-The specification asks for offset on the schematic; the configuration simulates the extracted
-core for every row. The noise figure is an estimate: ngspice has no periodic noise analysis, so
-the bench adds the output noise from a .noise of the hold phase to the noise across the sampling
-capacitors from a .noise of the sampling phase. The common-mode rows are ours: the loop settles
-within a dozen periods from any start and never leaves an output at a rail after the supply ramp,
-but right after the first overshoot from the operating point, where the outputs start near a rail,
-it keeps up to 0.75 of the error for one period (doc/failures.md, "The share at the first
-overshoot").
+Run ci7 is `.ci/run` with an empty HOME on a clean clone of commit 73a85b8, at the five corners of
+the specification (tt; ss at 1.62 V and -40 C or 125 C; ff at 1.98 V and -40 C or 125 C). sh_core
+is its drawn layout, extracted with its wiring capacitance, in every deck; the other blocks are
+their schematics. signoff words every row "met on the schematic" all the same (signoff/pending,
+tool_source_label). The noise figure is an estimate from .noise of both phases, because ngspice has
+no periodic noise analysis.
 
-The quick common-mode loop (doc/architecture.md's common-mode feedback, doc/failures.md) changed the
-figures of run b0 (`signoff run` on both configurations on commit b681ffe with the offset limits
-copied from the lock, equal to run ci1's wherever both have a figure) thus: startup from 2.43 to
-0.375 us, thd at ss_cold from -58.54 to -59.14 dBc (at tt from -77.3 to -75.9 and at ff_hot from
--87.5 to -81.9 dBc), settling at ff_hot from 0.0161 to 0.0418 %, cm_phase_margin at ss_cold from
-84.8 to 77.5 deg, noise at ff_hot from 112.4 to 114.2 uV, power from 3.19 to 3.42 mW, hold_isolation
-from 0.0022 to 0.011 mV. doc/datasheet.md gives every corner.
+signoff ended run ci7 with **SIGNOFF OPEN** on signoff/kraal_hold.toml and SIGNOFF PASS on
+signoff/sh_core.toml. Every binding row of the specification is met at every corner. The stretch
+row sfdr_model is missed and gates nothing. Our own row model_thd is missed at three corners and
+stands in signoff/pending: only SIGNOFF PASS is signed off.
 
-The model (kraalhold/model.py) is numpy only, one function a term: sampling through the source
-and the input switch's resistance R_on(v), kT/C, the capacitor mismatch between the halves, the
-summing node's parasitic capacitance and beta, the OTA's gain over the output swing, hold-phase
-settling with slewing, and the OTA's noise from .noise. The model bench
-(`python3 -m kraalhold.modelbench`, bench model) runs at every corner. It first runs a nine-level
-staircase on the whole circuit, as the function row does, for the transistors' own gain error,
-the clock phases and the common modes that the circuit holds. It then simulates the blocks it
-lists (the extracted sh_core with sh_flip, sh_bias and sh_vcm) for every parameter, writes them
-to parameters.txt in its run folder, and prints them beside the model's figures. Its gain error
-lies 0.003 (ss_hot) to 0.030 pp (ss_cold) from the transistors'. At ss_cold the model's SFDR is
-64.2 dBc, set by the input switch's resistance change, and the THD bench gives -59.1 dBc there:
-the model is kinder than the transistors, and its THD sweep over input frequency and amplitude
-(`make model-sweep`, in the datasheet) is no row.
+The model and the transistors differ on THD as follows (ci7; the transistors' figure is the model
+bench's own record, with the thd row's stimulus and reads on a netlist of its own):
 
-Our own budgets, which are not rows, stand in signoff/pending where they are missed: power
-3.42 mW at tt against 3.3 mW, **missed** (the common-mode loop's divider and vbp branch added
-0.23 mW); settling to 0.1 % within 15 ns of the hold's start at ss_cold, **missed** at 15.59 ns
-(16.59 ns at ss_hot), where the schematic takes 12.6 ns, because the core's wiring capacitance
-slows the hold loop; phase margin 79.8 deg against 65 deg, met (all run ci3); A0 61.6 dB at
-vcmo +- 0.3 V at ss_hot against 60 dB (schematic, review run).
+| Corner | Model | Transistors | Difference | Where they part |
+|---|---|---|---|---|
+| tt | -80.66 dBc | -77.21 dBc | 3.45 dB | the transistors' third harmonic (-77.6 dBc) is 3.2 dB above the model's; on the circuit before the common-mode loop's change it was already larger in the sampled charge |
+| ss_cold | -59.76 dBc | -58.92 dBc | 0.84 dB | both set by the input switch's R_on(v) and its loading of the source |
+| ss_hot | -71.55 dBc | -70.64 dBc | 0.92 dB | as at ss_cold |
+| ff_cold | -96.49 dBc | -87.91 dBc | 8.57 dB | the transistors' third harmonic (-90.3 dBc) lies 7 dB above the model's, and their second (-92.6 dBc) comes from the drawn core's asymmetry |
+| ff_hot | -92.52 dBc | -86.46 dBc | 6.07 dB | as at ff_cold: third harmonic -88.6 against -92.8 dBc, second -92.6 dBc |
 
-The drawn core, `signoff run signoff/sh_core.toml` in the same run: SIGNOFF PASS, with no DRC
-violation (Magic and KLayout), LVS matching 85 devices and 20 ports, 7,251 fF of wiring, an area
-of 145,420 um2 against a goal of 150,000 um2, function_drawn 1.124 mV at ff_hot, and the planted
-layout fault caught by LVS.
-
-Review runs that are not rows, kept in doc/review_runs.md (schematic, commit 62fca4b; the CMFB
-switch on commit 377c647): input switch dR 16.6 ohm over 0.45 to 1.15 V at ss_cold, CMFB switch
-at most 2.09 kohm there; OTA open-loop gain 67.2 dB at vcmo and 61.6 dB at vcmo +- 0.3 V at
-ss_hot, 70.9 and 69.3 dB at ss_cold; hold noise at ff_hot by group, with the NMOS sinks 51.8 %
-and the input pair 19.0 % of 98.7 uV and a noise factor of 5.28. At the six crossings of the
-ranges (doc/crossings.md, on the circuit before the quick common-mode loop) every row is met on
-the schematic, and the noise, THD and settling rows are also met on the extracted core at the
-crossing where each came closest.
+doc/datasheet.md gives every row at every corner, the model at every corner, the notes behind each
+figure and the curves. doc/failures.md keeps each design failure, and doc/design_review.rst the
+review's cases.
 
 ## Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
-must turn a passing item into a failing one. In run ci3 all four were caught (kraal_hold 3 of 3,
-sh_core 1 of 1), with the figures below: "with" from the fault's own runs in ci3, "without" from
-the same run's rows.
+must turn a passing item into a failing one. Run ci7 caught all five (kraal_hold 4 of 4, sh_core
+1 of 1). "With" is from the fault's own runs in ci7, "without" from the same run's rows.
 
 | Patch | Slip | Caught by | Without | With |
 |---|---|---|---|---|
-| advance_delay_4um | sh_clkgen: the sampling phase's delay chain at ld=4 instead of 0.4, so p1 falls 14 to 20 ns after p1a and the hold loses most of its time | function | 0.574 mV at ss_cold, 0.794 mV at ss_hot | 253.2 and 260.0 mV |
-| output_short_on_p2 | sh_flip: the output short on p2 and p2b, copied from the flip switches | function_tt | 0.634 mV | 135.9 mV |
-| bias_mirror_double | sh_bias: the vbp mirror XM1 24 um wide (three fingers of 8 um) instead of 12 um, so every OTA current doubles | power | 3.42 mW | 6.76 mW |
+| advance_lost | sh_clkgen: both advanced gates fed from the phase alone, so p1a falls with p1 and the input switches' charge lands on Cs | function | 0.717 to 1.042 mV | 21.18 tt, 23.07 ss_cold, 13.18 ss_hot, 26.33 ff_cold, 6.26 ff_hot mV |
+| advance_delay_4um | sh_clkgen: the sampling phase's delay chain at ld=4 instead of 0.4, so p1 falls 14 to 20 ns after p1a and the hold loses most of its time | function | 0.717 mV at ss_cold, 0.913 mV at ss_hot | 273.7 and 268.6 mV |
+| output_short_on_p2 | sh_flip: the output short on p2 and p2b, copied from the flip switches | function_tt | 0.754 mV | 137.3 mV |
+| bias_mirror_double | sh_bias: the vbp mirror XM1 24 um wide instead of 12 um, so every OTA current doubles | power | 3.60 mW | 7.06 mW |
 | cascode_wrong_fold | layout: the n-side NMOS cascode's source on foldp | lvs (signoff/sh_core.toml) | match | mismatch |
 
-The bias fault also moves the model's figures. On the circuit before the quick common-mode loop,
-whose mirror was 4 um doubled to 8 um, at tt the model bench gave, without and with it: gm 5.85 and
-10.06 mS, largest output current 278 and 588 uA, A0 68.9 and 65.2 dB at vd = 0, settling time
-constant 1.96 and 1.16 ns, the model's gain error -0.041 and -0.057 pp against the transistors'
--0.074 and -0.103 pp, and SFDR 93.6 and 89.7 dBc (without: run ci1; with: `signoff sim
-signoff/kraal_hold.toml model --corner tt` on a copy of commit a7bb2aa with the model bench's files
-and bench entry of commit 64dfe68 and the patch applied). The clock fault is caught at the slow
-corners only (2.761 mV at tt, 0.555 mV at ff_cold and 1.696 mV at ff_hot with it, run ci3). A lost
-advance, with p1a opening after p1, is caught by no row (doc/design_review.rst, N11).
-
-kraal-hold has no synthesizable logic (the clock generator is transistors), so it has no logic
-bench and no OpenROAD flow.
+The bias fault also moves the model's figures (gm, slew current, A0 and the model's gain error;
+doc/datasheet.md). kraal-hold has no synthesizable logic (the clock generator is transistors), so it
+has no logic bench and no OpenROAD flow.
 
 ## Commands
 
@@ -159,22 +106,22 @@ make check    # the tests: pytest, then make layout extract and signoff run on e
 
 `make run` draws and extracts the core, then runs every tt bench side by side on the machine's
 cores, each `signoff sim` in its own run folder with one ngspice thread, and prints their logs in
-order (build/run/BENCH.log); it fails, naming the benches, if any of them does. It takes about as
-long as its longest bench, the offset row's 30 samples: 3 min 57 s on 8 cores and 25.5 CPU-minutes
-on a clean clone of commit 98977e2 (run mr1); on 2 cores its CPU time gives about 13 minutes. The
-whole `.ci/run`, which calls `make check`, took 23 min 32 s on 8 cores and 130.0 CPU-minutes (user
-plus system of `.ci/run`, offset at every corner) in run ci3; for part of that run up to eight
-single-thread trial simulations shared the machine, so its wall time is an upper bound. Run ci4, the
-same on a clean clone of commit 9d7f139 on an otherwise idle machine, gave every figure of ci3
-unchanged in 20 min 55 s and 127.5 CPU-minutes. On 2 cores that CPU time gives about 64 minutes.
+order (build/run/BENCH.log); it fails, naming the benches, if any of them does, and signoff sim
+counts a missed row as a failure. At tt the model bench misses our own pending row model_thd, so
+`make run` ends with "make run failed: model" after printing every row. It takes about as long as
+its longest bench: 6 min 42 s on 8 cores and 28.9 CPU-minutes on a clean clone of commit 73a85b8
+(run mr2); on 2 cores its CPU time gives about 15 minutes. The whole `.ci/run`, which calls `make check`, took 22 min 28 s
+on 8 cores and 138.4 CPU-minutes (user plus system of `.ci/run`, offset at every corner) in run
+ci7, while two single-thread trial runs shared the machine for about three minutes of it. On
+2 cores that CPU time gives about 70 minutes.
 
 `.ci/run` installs the Python packages and calls `make check`. `make layout` draws sh_core into
 build/gds/sh_core.gds with Magic, `make extract` extracts it with its fingers merged into
 build/extracted/sh_core.spice, which every whole-circuit bench simulates, and `make layout-png`
 redraws doc/sh_core_layout.png. `make run` and `make check` build the layout and its extraction
 first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
-swing at both slow corners, the noise split at ff_hot), whose results are kept in
-doc/review_runs.md. `make crossings` runs seven benches at the six crossings of
+swing at both slow corners, the noise split at ff_hot, the common-mode kick at every corner), whose
+results are kept in doc/review_runs.md. `make crossings` runs seven benches at the six crossings of
 review/crossings.toml, outside CI, and doc/crossings.md keeps the figures. `make model-sweep`
 runs the model bench at ss_cold and then the model's THD over input frequency and amplitude from
 its parameters (build/model/thd_sweep.csv), and `make datasheet` makes that sweep and the runs

@@ -148,3 +148,23 @@ On that design noise was missed at all six crossings, worst 261.5 uV at ss_lowrc
 253.4 uV, sampled 64.5 uV). On the present design the end-of-hold error is 2 to 60 times larger
 than it was, but stays far inside the limit, and the output common mode, which moved by
 up to 7.2 mV in thd at ss_lowrc_hot, now moves by at most 1.9 mV.
+
+## The common-mode loop's references at the crossings
+
+The change that gave the common-mode loop references of its own (commit f54d9de: Cr refreshed to
+vbcm, CMFB sinks of 2/0.5 um units, faster vbpc and vbnc, vcmo with 0.25 pF) moves sh_core, sh_bias
+and sh_vcm, so the two shortest benches that hold the loop, func and startup, ran again at every
+crossing, `signoff sim review/crossings.toml BENCH --corner NAME` on a clean clone of commit
+73a85b8 with the extracted core. Every row of both benches is met:
+
+| Crossing | function (mV) | cm_share | cm_settle_op | startup (us) | cm_settle_ramp | startup_rail |
+|---|---|---|---|---|---|---|
+| ff_lv_hot | 1.263 | 0.416 | 9 | 0.225 | 5 | 0 |
+| ss_lowrc_hot | 0.928 | 0.401 | 9 | 0.225 | 5 | 0 |
+| ss_lowrc_cold | 0.799 | 0.470 | 7 | 0.275 | 6 | 0 |
+| ff_highrc_cold | 0.737 | 0.386 | 7 | 0.225 | 5 | 0 |
+| tt_lv | 0.793 | 0.422 | 7 | 0.225 | 5 | 0 |
+| tt_hv | 0.719 | 0.395 | 8 | 0.225 | 5 | 0 |
+
+The other benches of `make crossings` were not run again on this circuit; the tables above are
+from the circuits they name.

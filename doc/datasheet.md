@@ -11,24 +11,25 @@ common-mode feedback, bias, references and the non-overlapping clock generator.
 ```
              clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b ──► switches
                                    p2o,p2ob  p2ao,p2aob ──────► next stage
-           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn ──► OTA, CMFB
+           ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
    ┌───────────────────────────── sh_core ──────────────────────────────────────┐
    │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
    │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
    │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbn            │
+   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
    └─────────┬───────────────────────────────────────────────────────┬──────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TGw p1]─ outn
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```
 
 `signoff run` ends with SIGNOFF OPEN on signoff/kraal_hold.toml and SIGNOFF PASS on
-signoff/sh_core.toml (run ci3 below). Every row of the specification is met, but the stretch row
-sfdr_model, which gates nothing and is missed at ss_cold. Our own common-mode row cm_share is
-missed at ss_cold, ss_hot and ff_hot and stands in signoff/pending, and so do our own power and
-settling budgets (see Results). Only SIGNOFF PASS is signed off.
+signoff/sh_core.toml (run ci7 below). Every binding row of the specification is met at every corner, and
+so are our own common-mode rows. The stretch row sfdr_model, which gates nothing, is missed at
+ss_cold. Our own row model_thd, the model's THD against the transistors', is missed at tt, ff_cold
+and ff_hot and stands in signoff/pending, and so do our own power and settling budgets (see
+Results). Only SIGNOFF PASS is signed off.
 
 ## Pins
 
@@ -73,110 +74,147 @@ The rows are judged at five corners:
 
 ## Results
 
-The figures below come from run ci3, `.ci/run` with an empty HOME on a clean clone of commit
-c3b0b26, which builds the layout and its extraction and then runs `signoff run` on each
+The figures below come from run ci7, `.ci/run` with an empty HOME on a clean clone of commit
+73a85b8, which builds the layout and its extraction and then runs `signoff run` on each
 configuration. In that run sh_core is the extraction of its drawn layout with wiring capacitance,
 and sh_flip, sh_clkgen, sh_bias and sh_vcm, which have no layout, are their schematics, so the
-Source of every row but the model's is the extracted core. Note that signoff's own table words
-these rows as "met on the schematic" (the README explains why). A limit is the specification's
-unless the row is marked as the project's.
+Source of every row but the model's is the extracted core. signoff's own table words these rows as
+"met on the schematic" and its values.csv names the netlist "schematic", although every deck of the
+run holds sh_core as the project's extraction (each run folder's cells.spice heads its subcircuit
+"sh_core, extracted by the project"); signoff/pending keeps the wording as a tool item. A limit is
+the specification's unless the row is marked as the project's.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase, tt only | at most 6 mV | 0.634 mV | tt | ci3 |
-| function, the same at every corner | at most 6 mV | 1.124 mV | ff_hot | ci3 |
-| thd, 9.0625 MHz full scale at 20 MS/s, 64 coherent held samples | at most -56 dBc | -59.14 dBc | ss_cold | ci3 |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0418 % | ff_hot | ci3 |
-| phase_margin, hold-phase differential loop | at least 60 deg | 79.8 deg | ff_cold | ci3 |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 77.5 deg | ss_cold | ci3 |
-| offset, input-referred sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.21 mV | ff_cold | ci3 |
-| power, bias reference included, tt only | at most 4 mW | 3.42 mW | tt | ci3 |
-| noise, differential output rms, an estimate | at most 150 uV | 114.2 uV | ff_hot | ci3 |
-| startup, supply ramp to the first good held sample | at most 5 us | 0.375 us | ss_cold | ci3 |
-| model_gain_error, hold-phase gain error of the model against the transistors | at most 0.05 pp | 0.0300 pp | ss_cold | ci3 |
-| sfdr_model (stretch), 9.0625 MHz at 20 MS/s, on the model | at least 66 dBc | 64.20 dBc, missed | ss_cold | ci3 |
-| hold_isolation (project row), input stepped from +FS to -FS during the hold, ff_hot only | at most 0.3 mV | 0.011 mV | ff_hot | ci3 |
-| cm_settle_op (project row), held samples from the operating point until the output common mode stays within 2 mV | at most 12 | 10 | ss_cold, ff_hot | ci3 |
-| cm_settle_ramp (project row), the same after the 1 us supply ramp | at most 20 | 8 | ss_cold | ci3 |
-| startup_rail (project row), held samples after the ramp with an output within 0.1 V of a rail | 0 | 0 | every corner | ci3 |
-| cm_share (project row), largest share of the common-mode error left after one period | at most 0.5 | 0.752, missed (pending) | ss_cold | ci3 |
+| function_tt, held-value error over a full-scale staircase, tt only | at most 6 mV | 0.754 mV | tt | ci7 |
+| function, the same at every corner | at most 6 mV | 1.042 mV | ff_hot | ci7 |
+| thd, 9.0625 MHz full scale at 20 MS/s, 64 coherent held samples | at most -56 dBc | -58.92 dBc | ss_cold | ci7 |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0154 % | ss_hot | ci7 |
+| phase_margin, hold-phase differential loop | at least 60 deg | 81.1 deg | ff_cold | ci7 |
+| cm_phase_margin, worst of sampling and hold | at least 45 deg | 79.2 deg | ss_cold | ci7 |
+| offset, input-referred sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.37 mV | ff_cold | ci7 |
+| power, bias reference included, tt only | at most 4 mW | 3.60 mW | tt | ci7 |
+| noise, differential output rms, an estimate | at most 150 uV | 116.7 uV | ff_hot | ci7 |
+| startup, supply ramp to the first good held sample | at most 5 us | 0.325 us | ss_cold | ci7 |
+| model_gain_error, hold-phase gain error of the model against the transistors | at most 0.05 pp | 0.0288 pp | ss_cold | ci7 |
+| sfdr_model (stretch), 9.0625 MHz at 20 MS/s, on the model | at least 66 dBc | 59.94 dBc, missed | ss_cold | ci7 |
+| hold_isolation (project row), input stepped from +FS to -FS during the hold, ff_hot only | at most 0.3 mV | 0.046 mV | ff_hot | ci7 |
+| cm_settle_op (project row), held samples from the operating point until the output common mode stays within 2 mV | at most 12 | 9 | ss_hot, ff_hot | ci7 |
+| cm_settle_ramp (project row), the same after the 1 us supply ramp | at most 20 | 7 | ss_cold | ci7 |
+| startup_rail (project row), held samples after the ramp with an output within 0.1 V of a rail | 0 | 0 | every corner | ci7 |
+| cm_share (project row), largest share of the common-mode error left after one period | at most 0.5 | 0.444 | ss_hot | ci7 |
+| model_thd (project row), the model's THD against the transistors' own 64-sample record | at most 2 dB | 8.57 dB, missed (pending) | ff_cold | ci7 |
 
-Every row at every corner, run ci3:
+Every row at every corner, run ci7:
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | mV | 0.6335 |  |  |  |  |
-| function | mV | 0.6335 | 0.5741 | 0.7936 | 0.6878 | 1.124 |
-| thd | dBc | -75.86 | -59.14 | -69.66 | -83.44 | -81.92 |
-| settling | % | 0.00710 | 0.0139 | 0.00792 | 0.0116 | 0.0418 |
-| phase_margin | deg | 80.74 | 80.10 | 81.39 | 79.80 | 80.82 |
-| cm_phase_margin | deg | 85.68 | 77.55 | 84.18 | 86.83 | 87.37 |
-| offset | mV | 1.162 | 1.147 | 1.123 | 1.209 | 1.194 |
-| power | mW | 3.419 |  |  |  |  |
-| noise | uV | 94.39 | 81.89 | 105.9 | 85.47 | 114.2 |
-| startup | us | 0.275 | 0.375 | 0.325 | 0.175 | 0.175 |
-| model_gain_error | pp | 0.0221 | 0.0300 | 0.00267 | 0.0256 | 0.0247 |
-| sfdr_model | dBc | 94.61 | 64.20 | 75.97 | 98.00 | 93.24 |
-| hold_isolation | mV |  |  |  |  | 0.0110 |
-| cm_settle_op | samples | 7 | 10 | 9 | 8 | 10 |
-| cm_settle_ramp | samples | 6 | 8 | 7 | 4 | 4 |
+| function_tt | mV | 0.7542 |  |  |  |  |
+| function | mV | 0.7542 | 0.7170 | 0.9125 | 0.7734 | 1.0415 |
+| thd | dBc | -77.21 | -58.92 | -70.64 | -87.56 | -86.45 |
+| settling | % | 0.00981 | 0.00546 | 0.0154 | 0.00874 | 0.0147 |
+| phase_margin | deg | 81.84 | 81.16 | 82.39 | 81.10 | 81.93 |
+| cm_phase_margin | deg | 84.18 | 79.18 | 83.63 | 84.40 | 84.96 |
+| offset | mV | 1.313 | 1.281 | 1.268 | 1.370 | 1.345 |
+| power | mW | 3.596 |  |  |  |  |
+| noise | uV | 97.19 | 85.05 | 107.5 | 89.20 | 116.7 |
+| startup | us | 0.225 | 0.325 | 0.275 | 0.225 | 0.225 |
+| model_gain_error | pp | 0.0226 | 0.0288 | 0.00464 | 0.0267 | 0.0216 |
+| sfdr_model | dBc | 80.82 | 59.94 | 71.59 | 97.33 | 92.75 |
+| hold_isolation | mV |  |  |  |  | 0.0461 |
+| cm_settle_op | samples | 8 | 5 | 9 | 8 | 9 |
+| cm_settle_ramp | samples | 5 | 7 | 6 | 5 | 5 |
 | startup_rail | samples | 0 | 0 | 0 | 0 | 0 |
-| cm_share |  | 0.2014 | 0.7516 | 0.7305 | 0.2783 | 0.6566 |
+| cm_share |  | 0.3994 | 0.0964 | 0.4445 | 0.3722 | 0.3891 |
+| model_thd | dB | 3.449 | 0.841 | 0.915 | 8.575 | 6.069 |
 
 The offset row asks for the schematic; the configuration simulates the extracted core. The noise
 figure is an estimate, because ngspice has no periodic noise analysis. The bench adds the output
 noise of a .noise run in the hold phase to the noise across the sampling capacitors from a .noise
 run in the sampling phase.
 
-The figures that the settle and stab benches print beside their rows, run ci3:
+The figures that the settle and stab benches print beside their rows, run ci7:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| t_settle_ns, hold start to within 0.1 % | 13.61 | 15.59 | 16.59 | 11.21 | 13.12 |
-| ugb_mhz, hold-phase loop | 76.97 | 84.35 | 61.12 | 95.56 | 68.07 |
-| cm_pm_sample_deg | 85.68 | 77.55 | 84.18 | 86.83 | 87.37 |
-| cm_pm_hold_deg | 99.43 | 119.8 | 99.94 | 98.60 | 98.53 |
+| t_settle_ns, hold start to within 0.1 % | 13.44 | 16.63 | 18.53 | 11.97 | 15.18 |
+| ugb_mhz, hold-phase loop | 75.54 | 82.29 | 59.71 | 94.51 | 67.44 |
+| cm_pm_sample_deg | 84.18 | 79.18 | 83.63 | 84.40 | 84.96 |
+| cm_pm_hold_deg | 93.79 | 115.3 | 94.48 | 93.12 | 93.40 |
 
-Our own settling budget, 0.1 % within 15 ns of the start of the hold at ss_cold, is missed on the
-extracted core at 15.59 ns (16.59 ns at ss_hot), and our own power budget of 3.3 mW at tt at 3.42
-mW; both stand in signoff/pending. The specification's settling row is met with a wide margin,
-because the half-period is 25 ns. The settling error at ff_hot rose from 0.0161 % before the quick
-common-mode loop to 0.0418 %, and the held value's change in the hold_isolation row at the same
-corner from 0.0022 to 0.011 mV; the lvt CMFB switches account for most of the first: on a trial copy
-of commit 8b526a8 whose extraction and schematic have those 16 devices as standard-threshold ones,
-settle at ff_hot gives 0.0107 % (t_settle_ns 13.46) and holdiso 0.0084 mV, so the second has another
-cause in part. Off leakage of the lvt devices at 125 C between the outputs and the refresh
-capacitors is the likely path; no run has separated it from their other differences. The standard
-devices are not kept: near mid-rail at ss_cold a standard gate of 4/8 um read 189 kohm, too slow for
-the refresh (doc/review_runs.md). doc/failures.md gives the analysis of each budget.
+Our own settling budget, 0.1 % within 15 ns of the start of the hold at ss_cold and ss_hot, is
+missed on the extracted core at 16.63 and 18.53 ns, and our own power budget of 3.3 mW at tt at
+3.60 mW; both stand in signoff/pending. The specification's settling row is met with a wide margin,
+because the half-period is 25 ns. The common-mode loop's references of its own (commit f54d9de)
+changed these figures against CI run ci3: t_settle_ns rose by 1.0 ns at ss_cold and 1.9 ns at
+ss_hot, power by 0.18 mW, the noise at ff_hot from 114.2 to 116.7 uV, the offset at ff_cold from
+1.21 to 1.37 mV and the held value's change in the hold_isolation row from 0.011 to 0.046 mV, while
+the settling error at ff_hot fell from 0.0418 to 0.0147 % and cm_share from 0.75 to 0.44 at worst.
+The OTA's gain at the swing's low end at ss_hot, from the model bench's gain points, fell from 60.0
+to 58.3 dB, since the 2/0.5 um CMFB sinks lower the fold nodes' resistance; the plan's budget there
+is 60 dB. doc/failures.md gives the analysis of each budget, and doc/review_runs.md the loop's
+share after a small kick from a settled state (0.39 to 0.45 at the five corners, 0.75 to 1.00
+before).
 
 ## Model
 
 kraalhold/model.py is the Python model of the sample-and-hold, numpy only. The model bench takes
 its parameters at each corner from block runs on the extracted core: the input switch's
-resistance over the input range and the bottom-plate switch's at vcmx, the OTA's gain at vd = -0.6,
-0 and +0.6 V in its hold-phase load, its gm and largest output current, the capacitances at the
-summing nodes and outputs at 1 MHz, and its input-referred noise from .noise. It then compares the
-model's hold-phase gain error (the slope of held against input over a nine-level staircase, less
-one) with the same staircase on the whole circuit. All figures are from run ci3.
+resistance over the input range and the bottom-plate switch's at vcmx, the capacitance on the
+input pins and on the plates over the input range at 1 MHz, the OTA's gain at vd = -0.6, 0 and
++0.6 V in its hold-phase load, its gm and largest output current, the capacitances at the summing
+nodes and outputs at 1 MHz, and its input-referred noise from .noise. It compares the model's
+hold-phase gain error (the slope of held against input over a nine-level staircase, less one) with
+the same staircase on the whole circuit, and the model's THD with the whole circuit's own 64-sample
+record of a full-scale 9.0625 MHz input. All figures are from run ci7.
 
-| Corner | Gain error, model | Gain error, transistors | Difference (row: at most 0.05 pp) | A0 at vd = 0 | A0 at vd = -0.6 V | beta | SFDR, model |
-|---|---|---|---|---|---|---|---|
-| tt | -0.050 pp | -0.072 pp | 0.022 pp | 68.9 dB | 67.3 dB | 0.726 | 94.6 dBc |
-| ss_cold | -0.039 pp | -0.069 pp | 0.030 pp | 70.9 dB | 68.9 dB | 0.744 | 64.2 dBc |
-| ss_hot | -0.098 pp | -0.095 pp | 0.003 pp | 67.0 dB | 60.0 dB | 0.756 | 76.0 dBc |
-| ff_cold | -0.048 pp | -0.074 pp | 0.026 pp | 68.7 dB | 68.0 dB | 0.693 | 98.0 dBc |
-| ff_hot | -0.112 pp | -0.137 pp | 0.025 pp | 62.5 dB | 61.2 dB | 0.706 | 93.2 dBc |
+| Corner | Gain error, model | Gain error, transistors | Difference (row: at most 0.05 pp) | THD, model | THD, transistors | Difference (row: at most 2 dB) | A0 at vd = 0 | A0 at vd = -0.6 V | beta |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.058 pp | -0.081 pp | 0.023 pp | -80.66 dBc | -77.21 dBc | 3.45 dB | 67.4 dB | 65.9 dB | 0.726 |
+| ss_cold | -0.048 pp | -0.076 pp | 0.029 pp | -59.76 dBc | -58.92 dBc | 0.84 dB | 68.9 dB | 67.1 dB | 0.744 |
+| ss_hot | -0.118 pp | -0.113 pp | 0.005 pp | -71.55 dBc | -70.64 dBc | 0.92 dB | 65.0 dB | 58.3 dB | 0.756 |
+| ff_cold | -0.050 pp | -0.077 pp | 0.027 pp | -96.49 dBc | -87.91 dBc | 8.57 dB | 68.0 dB | 67.3 dB | 0.693 |
+| ff_hot | -0.116 pp | -0.137 pp | 0.022 pp | -92.52 dBc | -86.46 dBc | 6.07 dB | 62.1 dB | 60.7 dB | 0.706 |
 
-At four corners the transistors hold 0.022 to 0.030 pp more gain error than the model (0.033 to
-0.045 pp before the quick common-mode loop, run ci1). The settling tail that the settle bench shows
-at the end of the hold (0.007 to 0.042 %) is part of it. The model also does not carry the summing
-nodes' common mode, which moved by about 16 mV over the staircase in run ci1, through capacitances
-that differ between the halves. The model's offset (0.25 to 0.46 mV, from the halves' capacitance
-mismatch of 0.62 to 0.86 %) is of the transistors' size (0.18 to 0.34 mV) but is no row. Its noise
-estimate (78 to 109 uV) runs 3 to 7 uV below the noise row's, since it takes the OTA's
-input-referred density from a .noise run of the open-loop gain point and carries it through a
-single-pole loop.
+Sampling sets the THD wherever the input switch is weak. There the model's three terms, the
+switch's R_on(v) against the plate, the plate's capacitance beyond Cs (the flip switch and the
+input switch's far side, 0.2 to 0.8 pF over the range at ss_cold) charged through the source and
+R_on, and the switch's own capacitance on the pins (0.73 to 1.00 pF at ss_cold) charged through
+the 50 ohm source, put the model within 0.84 and 0.92 dB of the transistors at ss_cold and ss_hot.
+The transistors differ from the model elsewhere (harmonics of the THD row's records in run ci7):
+
+- At tt the transistors' third harmonic is -77.6 dBc against the model's -80.8 dBc. The record of
+  every node on the circuit before the common-mode loop's change put the difference in the sampled
+  charge, a term near -88 dBc at 133 deg that neither loading term explains.
+- At ff_cold and ff_hot the transistors' third harmonic (-90.3 and -88.6 dBc) lies 7 and 4 dB above
+  the model's, and a second harmonic of -92.6 dBc, which the schematic lacks, comes from the drawn
+  core's asymmetry: the held common mode bows over the swing and the halves' mismatch turns that
+  into a differential error. Neither was split by node on this circuit. A term for the bow in the
+  model met the THD row at four corners, but its linear part took the gain error past 0.05 pp at
+  ff_cold, so it is not carried (doc/failures.md, "The model's THD against the transistors").
+
+At four corners the transistors also hold 0.022 to 0.029 pp more gain error than the model. The
+settling tail that the settle bench shows at the end of the hold (0.005 to 0.015 %) is part of it.
+The model also does not carry the summing nodes' common mode, which moves by 10 to 19 mV over the
+staircase, through capacitances that differ between the halves. The model's offset (0.02 to
+0.43 mV, from the halves' capacitance mismatch of 0.55 to 0.72 %) is of the transistors' size
+(0.17 to 0.28 mV) but is no row. Its noise estimate (82 to 112 uV) runs 2 to 5 uV below the noise
+row's, since it takes the OTA's input-referred density from a .noise run of the open-loop gain
+point and carries it through a single-pole loop.
+
+## Planted faults
+
+The README lists the five planted faults and what caught each in run ci7. The bias fault also
+moves the model's figures. On the circuit before the quick common-mode loop, whose mirror was 4 um
+doubled to 8 um, at tt the model bench gave, without and with it: gm 5.85 and 10.06 mS, largest
+output current 278 and 588 uA, A0 68.9 and 65.2 dB at vd = 0, settling time constant 1.96 and
+1.16 ns, the model's gain error -0.041 and -0.057 pp against the transistors' -0.074 and -0.103 pp,
+and SFDR 93.6 and 89.7 dBc (without: run ci1; with: `signoff sim signoff/kraal_hold.toml model
+--corner tt` on a copy of commit a7bb2aa with the model bench's files and bench entry of commit
+64dfe68 and the patch applied). The stretched-advance fault is caught at the slow corners only
+(2.25 mV at tt, 0.75 mV at ff_cold and 2.48 mV at ff_hot with it, run ci7). The lost advance,
+whose p1a falls with p1, is caught at every corner, most narrowly at ff_hot (6.26 mV against the
+row's 6 mV).
 
 ## Bench lead-ins
 
@@ -184,7 +222,7 @@ Every transient deck starts from the operating point (the startup deck from 0 V)
 first figure after a lead-in, in which the switched-capacitor common-mode loop settles. Before the
 quick common-mode loop (doc/failures.md, "Common-mode loop slow from every start") the lead-in was
 41 periods, and the loop needed all of them. Now it is 14 periods in func, thd, settle, stab, the
-model bench's staircase, power and noise, 15 in holdiso (whose read was at rise 42), 11 in offset,
+model bench's staircase and record, power and noise, 15 in holdiso (whose read was at rise 42), 11 in offset,
 and the startup deck records 29 held samples after the supply ramp instead of 139. Each deck
 prints cm_drift_mv, the change of the output common mode over its lead-in's last periods or its
 record, so that an unsettled start shows.
@@ -311,25 +349,21 @@ not taken.
 
 Every curve below is drawn by scripts/datasheet_plots.py, which `make datasheet` calls after it has
 made its runs, one `signoff sim signoff/kraal_hold.toml BENCH --corner CORNER` at a time. The PNGs
-in doc/datasheet/ are generated files, so they are redrawn and never edited. The runs below were
-made by `make datasheet` on commit 64dfe68, after `make layout extract`, so sh_core is the
-extracted core. The tree held uncommitted edits to doc/ only, which is why each picture's bottom
-line, which names its run, says "with local changes". The figures are those that the runs
-printed, and they equal the figures of run ci1 wherever the Results table gave the same corner.
-They show the circuit before the quick common-mode loop and have not been redrawn since: at the
-same corners run ci3 gives thd_dbc -75.86 (tt) and -59.14 dBc (ss_cold), settling 0.0418 %
-(ff_hot) and 0.0139 % with t_settle_ns 15.59 (ss_cold), pm_deg 79.80 (ff_cold) and vn_uv 114.2
-(ff_hot), so the curves are close but not those of the circuit as it stands.
+in doc/datasheet/ are generated files, so they are redrawn and never edited. The bench runs below
+were made by `make datasheet` on a clean clone of commit f54d9de, after `make layout extract`, so
+sh_core is the extracted core; each picture's bottom line names its run. The circuit of that commit
+is the one of run ci7, and the figures equal ci7's at the same corners. The THD sweep's parameters
+come from `make model-sweep` on a clean clone of commit 73a85b8, whose model is the one of run ci7.
 
 | Bench | Corner | Figures printed |
 |---|---|---|
-| thd | tt | thd_dbc -77.322, sfdr_dbc 77.736, worst_harmonic 3 |
-| thd | ss_cold | thd_dbc -58.543, sfdr_dbc 58.677, worst_harmonic 3 |
-| settle | ff_hot | err_pct 0.016096, t_settle_ns 14.086 |
-| settle | ss_cold | err_pct 0.0071535, t_settle_ns 16.711 |
-| stab | ff_cold | pm_deg 80.073, ugb_mhz 92.711, loop_gain_1khz_db 65.441, cm_pm_deg 88.25 |
-| model | ss_cold | gain_err_delta_pp 0.034848, sfdr_dbc 64.226 (the parameters of the THD sweep) |
-| noise | ff_hot | vn_hold_uv 96.402, vn_sampled_uv 57.732, vn_uv 112.37 |
+| thd | tt | thd_dbc -77.21, sfdr_dbc 77.624, worst_harmonic 3 |
+| thd | ss_cold | thd_dbc -58.923, sfdr_dbc 59.087, worst_harmonic 3 |
+| settle | ff_hot | err_pct 0.014656, t_settle_ns 15.182 |
+| settle | ss_cold | err_pct 0.0054562, t_settle_ns 16.633 |
+| stab | ff_cold | pm_deg 81.104, ugb_mhz 94.513, loop_gain_1khz_db 64.838, cm_pm_deg 84.4 |
+| model | ss_cold | gain_err_delta_pp 0.028827, thd_delta_db 0.84104, sfdr_dbc 59.942 (the parameters of the THD sweep) |
+| noise | ff_hot | vn_hold_uv 101.37, vn_sampled_uv 57.74, vn_uv 116.66 |
 
 ### Output spectrum
 
@@ -349,8 +383,9 @@ Every hold starts from an output that the short has pulled close to zero, so it 
 full-scale step. The picture shows the +FS hold of the settling bench from 10 ns before clk falls,
 and the error against the value that the output reaches in a stretched hold. Time counts from
 where clk crosses vdd/2, as in the bench's t_settle_ns. ff_hot has the largest error at the end of
-the half-period. ss_cold is the corner of our own 15 ns budget for the 0.1 % band. ss_hot, not
-drawn here, enters the band latest (17.6 ns in run ci1, 16.59 ns in run ci3).
+the half-period in run ci3, and ss_hot in run ci7 (0.0154 against 0.0147 %). ss_cold is one of the
+corners of our own 15 ns budget for the 0.1 % band. ss_hot, not drawn here, enters the band latest
+(18.53 ns in run ci7).
 
 ![Hold-phase step response](datasheet/settle_step.png)
 
@@ -365,8 +400,10 @@ injection.
 ### Output noise density
 
 The differential output noise density of the hold phase at ff_hot, the corner with the most noise.
-The noise row adds the sampled kT/C to its integral. The 96.5 uV in the title is the trapezoid
-sum over the plotted points, and the bench's own integral for the same run is 96.402 uV.
+The noise row adds the sampled kT/C to its integral. The 101.5 uV in the title is the trapezoid
+sum over the plotted points, and the bench's own integral for the same run is 101.37 uV. Below
+100 kHz the density lies 4 to 5 dB above that of the circuit before the common-mode loop's change
+(commit 64dfe68), where the sinks' share of the hold noise rose (doc/review_runs.md).
 
 ![Output noise density at ff_hot](datasheet/noise_density.png)
 
@@ -378,28 +415,27 @@ leaves the model's parameters from that corner's block runs in its run folder, a
 `python3 -m kraalhold.model` on them over ten frequencies from 1 to 10 MHz and four amplitudes,
 each a coherent record of 4096 samples (odd cycle counts, so 9.0625 MHz becomes 9.0674 MHz and
 10 MHz becomes 9.9951 MHz). The sweep is too long for CI and is not a row. The third harmonic
-leads everywhere, and it comes from the input switch's resistance, which changes from 17.6 to
-34.6 ohm over the input range at ss_cold: with that resistance held at its mean (the same parameter file, evaluated
-with kraalhold.model outside any make target), the model gives -92.7 dBc at 9.0625 MHz and full
-scale instead of -64.1 dBc.
+leads everywhere. It comes from the input switch, whose resistance changes from 17.6 to 34.6 ohm
+over the input range at ss_cold, and from the capacitance that the switch and the plate load the
+source with.
 
 | Input | 0.3 Vpp | 0.6 Vpp | 0.9 Vpp | 1.2 Vpp |
 |---|---|---|---|---|
-| 1.0 MHz | -104.0 dBc | -92.1 dBc | -86.2 dBc | -82.6 dBc |
-| 5.0 MHz | -90.1 dBc | -78.3 dBc | -72.4 dBc | -69.1 dBc |
-| 9.07 MHz | -85.0 dBc | -73.2 dBc | -67.4 dBc | -64.1 dBc |
-| 10.0 MHz | -84.2 dBc | -72.4 dBc | -66.6 dBc | -63.3 dBc |
+| 1.0 MHz | -98.6 dBc | -87.1 dBc | -81.6 dBc | -78.6 dBc |
+| 5.0 MHz | -84.6 dBc | -73.2 dBc | -67.7 dBc | -64.8 dBc |
+| 9.07 MHz | -79.6 dBc | -68.1 dBc | -62.7 dBc | -59.8 dBc |
+| 10.0 MHz | -78.8 dBc | -67.3 dBc | -61.9 dBc | -59.0 dBc |
 
-Note that the model is kinder than the transistors: at 9.0625 MHz and full scale the THD bench
-gives -58.5 dBc at ss_cold and -77.3 dBc at tt (run ci1, before the quick common-mode loop;
--59.1 and -75.9 dBc in run ci3), where the model gives -64.1 and -92.9 dBc. The model is compared with the transistors on the gain error alone, and its THD is
-used only where the transistors' runs would be too long.
+At 9.0625 MHz and full scale the model gives -59.76 dBc at ss_cold and the transistors' own record
+-58.92 dBc (run ci7), 0.84 dB apart. Before the loading terms the model gave -64.1 dBc there
+(run ci1), 5.6 dB kinder than the transistors. At tt and the fast corners the model stays kinder by
+3.4 to 8.6 dB (see Model), so the sweep stands for the slow corners only.
 
 ![THD against input frequency, model, ss_cold](datasheet/thd_model.png)
 
 ### Layout
 
-The drawn core sh_core, 309.7 by 473.5 um, with the two Cs arrays and the hold load on the right.
+The drawn core sh_core, 311.0 by 469.6 um, with the two Cs arrays and the hold load on the right.
 doc/layout.md describes the floorplan.
 
 ![sh_core layout](sh_core_layout.png)

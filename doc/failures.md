@@ -335,11 +335,11 @@ Symptom: the model's THD was 5.6 dB kinder than the THD bench at ss_cold (-64.1 
 corner and holds the difference (model_thd, at most 2 dB).
 
 Cause: the record at each node of the sampling path, taken at every p1a fall in one THD run
-(toolnotes, "Finding where distortion comes from"), splits the held third harmonic. At ss_cold
+(the tool notes, section "Finding where distortion comes from"), splits the held third harmonic. At ss_cold
 the input pins already carry -67.3 dBc and the plates -59.3 dBc, all of it lag (79 to 91 deg), so
 the sampling network sets the figure. Two parts of it were missing from the model. The input
-switch loads inp with 0.73 to 1.00 pF at ss_cold (0.79 to 1.04 pF at tt) against the level, and the
-plate ap carries 0.6 to 1.2 pF beyond Cs from the flip switch and the input switch's far side, whose
+switch loads inp with 0.73 to 1.00 pF at ss_cold (0.94 to 1.04 pF at tt) against the level, and the
+plate ap carries 0.2 to 0.8 pF beyond Cs (0.64 to 0.78 pF at tt) from the flip switch and the input switch's far side, whose
 current passes the source and R_on but not the bottom-plate switch. At tt, ff_cold and ff_hot the
 held record has a second harmonic of -81 to -84 dBc that neither node before the hold carries
 (-106 to -115 dBc at the input pins). The same decks on the schematic give -125 and -118 dBc for it
@@ -357,19 +357,20 @@ Attempts, each model at every corner against the transistor THD of CI run ci3:
    levels) in the mismatch term as well, model bench runs mb on commit 1f88fbf: 3.35, 0.62, 2.13,
    2.68 and 2.92 dB. The model's staircase then bent by -2.0e-4, -0.9e-4 and -1.8e-4 /V at tt,
    ss_cold and ff_hot against the transistors' -2.1e-4, -1.1e-4 and -2.0e-4 /V, so the term
-   carries the second harmonic. After the common-mode loop's change (pre-release run ciA, commit
+   carries the second harmonic. After the common-mode loop's change (run ci6, commit
    f54d9de) it met the row at four corners (tt 2.60 dB). Its linear part, though, moved the
    model's gain error away from the transistors' (model_gain_error 0.0512 pp at ff_cold in run
-   ciA, past the specification's 0.05 pp, against 0.0267 pp without it), because that part has the
+   ci6, past the specification's 0.05 pp, against 0.0267 pp without it), because that part has the
    sign opposite to the gap that review row N10 describes. The term was taken out again.
 The first two were evaluated with kraalhold.model on the parameter files of model bench runs on
 commit 7a23d7d, with the capacitance tables of the same switch deck run by hand. Without the third
-term, on the parameter files of run ciA, the model is 3.45, 0.84, 0.92, 8.57 and 6.07 dB from the
+term, on the parameter files of run ci6, the model is 3.45, 0.84, 0.92, 8.57 and 6.07 dB from the
 transistors' record, so the row stays pending (signoff/pending): at tt
 the sampled charge carries -78.2 dBc of third harmonic against the model's -80.9 dBc, the
-difference a term near -88 dBc at 133 deg that neither loading term explains, and at tt and the fast
-corners the transistors' second harmonic, which the model no longer carries, and their third stay
-above the model's. Runs: THD decks with
+difference a term near -88 dBc at 133 deg that neither loading term explains. In run ci7, after
+the common-mode loop's change, the THD row's records give at tt a third harmonic of -77.6 dBc
+(model -80.8 dBc) and a second of -89.4 dBc, and at ff_cold and ff_hot a third of -90.3 and
+-88.6 dBc (model -97.3 and -92.8 dBc) and a second of -92.6 dBc, which the model no longer carries. Runs: THD decks with
 every node recorded at tt, ss_cold, ff_cold and ff_hot on commit 7a23d7d (and at tt, ss_cold and
 ff_hot on its schematic), an AC sweep of the sampling configuration at the five corners, and the
 model bench at the five corners.
@@ -390,7 +391,7 @@ sink halves as 19 units of 2/0.5 um (about 0.26 pF on vcmfb); vbpc and vbnc at 4
 diodes four times as wide; vcmo with 0.25 pF. func.cm_share on the extracted core is now 0.096
 (ss_cold), 0.444 (ss_hot), 0.399 (tt), 0.372 (ff_cold) and 0.389 (ff_hot). At ss_cold the common
 mode still overshoots by 0.85 mV, under the row's 1 mV floor. The change costs about 0.18 mW (the
-replica 72 uW and the faster cascode lines 104 uW). Against CI run ci3, pre-release run ciA on
+replica 72 uW and the faster cascode lines 104 uW). Against CI run ci3, run ci6 on
 commit f54d9de also gives power 3.60 against 3.42 mW, t_settle_ns 16.63 and 18.53 against 15.59 and
 16.59 ns at ss_cold and ss_hot, THD at ss_cold -58.92 against -59.14 dBc, noise at ff_hot 116.7
 against 114.2 uV, offset 1.37 against 1.21 mV (ff_cold) and hold_isolation 0.046 against 0.011 mV,

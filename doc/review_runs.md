@@ -2,7 +2,8 @@
 
 These runs answer points of the design review and are not rows of the specification. They are
 run by `make review`, which calls `signoff sim` on the benches tg_sweep, ota_gain and noise_split on
-the schematic. The figures below are from that command on commit 62fca4b.
+the schematic, and on cm_kick with the extracted core. The switch, gain and noise figures below
+are from that command on commit 62fca4b.
 
 ## Switch conductance at ss_cold
 
@@ -64,3 +65,35 @@ kraalhold.noisesplit adds those up by group. It needs the schematic's device nam
 The noise factor, total hold noise power over the pair's, is 5.28 (split_nef). The sampled noise
 adds 60.7 uV, for 115.9 uV in all. On the first cut (commit f8ea95c) the same split gave sinks 48 %, NMOS cascodes
 18 %, PMOS cascodes 10 %, sources 9 % and the pair 8.7 % of 241 uV.
+
+With the CMFB sink halves as 2/0.5 um units (the tree of commit 73a85b8, `signoff sim
+signoff/kraal_hold.toml noise_split --corner ff_hot --schematic`) the sinks take 54.6 % (76.4 uV),
+the pair 17.9 %, the sources 10.5 %, the PMOS cascodes 6.2 %, the NMOS cascodes 5.9 %, the switches
+2.9 % and the load 1.9 % of 103.3 uV; the noise factor is 5.58, and with 60.8 uV sampled the
+total is 119.9 uV. The sinks' 5.4 uV more comes with the short CMFB units, and the datasheet's
+density curve shows the rise below 100 kHz, where flicker noise leads; the split does not separate
+flicker from thermal noise.
+
+## Common-mode kick from a settled state
+
+benches/cm_kick.sp holds both inputs at vdd/2, lets the circuit settle for 24 periods from the
+operating point, and puts 20 fC into vcmfb in the middle of the next hold (a 20 uA, 1 ns pulse from
+the bench). It then reads the held output common mode at every clock rise against its settled
+value, and cm_kick_share is the largest ratio of one error to the one a period before, over pairs
+of one sign whose first error is above 0.5 mV. The first error is read at the end of the hold in
+which the charge lands, so every ratio spans one refresh. `signoff sim signoff/kraal_hold.toml
+cm_kick --corner C` on commit 7a23d7d (Cr refreshed against vbn, 6/1.5 um CMFB sinks) and on the
+tree of this section's commit (Cr refreshed against vbcm, 2/0.5 um CMFB sinks), extracted core:
+
+| Corner | First error, before | Share, before | First error, after | Share, after |
+|---|---|---|---|---|
+| tt | 18.5 mV | 0.869 | 31.0 mV | 0.403 |
+| ss_cold | 14.2 mV | 0.752 | 23.8 mV | 0.442 |
+| ss_hot | 15.3 mV | 0.925 | 25.7 mV | 0.449 |
+| ff_cold | 21.6 mV | 0.845 | 36.8 mV | 0.394 |
+| ff_hot | 17.7 mV | 1.003 | 33.7 mV | 0.414 |
+
+Before, the largest ratio was always the first pair, because the kick on vcmfb moved the sinks'
+balance point and each refresh put it back only in part. After, every pair keeps 0.36 to 0.45,
+near the capacitors' third, and the same charge gives a larger first error because less of it
+sits on sink gates.
