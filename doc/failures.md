@@ -370,7 +370,15 @@ the sampled charge carries -78.2 dBc of third harmonic against the model's -80.9
 difference a term near -88 dBc at 133 deg that neither loading term explains. In run ci7, after
 the common-mode loop's change, the THD row's records give at tt a third harmonic of -77.6 dBc
 (model -80.8 dBc) and a second of -89.4 dBc, and at ff_cold and ff_hot a third of -90.3 and
--88.6 dBc (model -97.3 and -92.8 dBc) and a second of -92.6 dBc, which the model no longer carries. Runs: THD decks with
+-88.6 dBc (model -97.3 and -92.8 dBc) and a second of -92.6 dBc, which the model no longer carries.
+Recorded by node on that circuit (THD decks on commit 0ea6a31), the third harmonic at tt is
+already -77.2 dBc at the input pins, at 143 deg, where the pins' capacitance accounts for about
+-87 dBc at 90 deg, and the sampled charge carries -78.3 dBc; at ff_hot the pins and plates carry
+-96 to -97 dBc and the hold adds most of the held -88.6 dBc. The extracted n-well of each input
+switch carries 234 fF, 47 fF of it to p1b, so the wells' return through their 1 um ties after
+each p1 edge was a suspect: with ties of 4 um (a trial copy, LVS clean) the pins' third harmonic at
+tt fell only from -77.2 to -78.5 dBc and the held figure did not move (-77.27 dBc), so the ties
+were kept at 1 um. Runs: THD decks with
 every node recorded at tt, ss_cold, ff_cold and ff_hot on commit 7a23d7d (and at tt, ss_cold and
 ff_hot on its schematic), an AC sweep of the sampling configuration at the five corners, and the
 model bench at the five corners.
