@@ -110,10 +110,13 @@ order (build/run/BENCH.log); it fails, naming the benches, if any of them does, 
 counts a missed row as a failure. At tt the model bench misses our own pending row model_thd, so
 `make run` ends with "make run failed: model" after printing every row. It takes about as long as
 its longest bench: 6 min 42 s on 8 cores and 28.9 CPU-minutes on a clean clone of commit 73a85b8
-(run mr2); on 2 cores its CPU time gives about 15 minutes. The whole `.ci/run`, which calls `make check`, took 22 min 28 s
-on 8 cores and 138.4 CPU-minutes (user plus system of `.ci/run`, offset at every corner) in run
-ci7, while two single-thread trial runs shared the machine for about three minutes of it. On
-2 cores that CPU time gives about 70 minutes.
+(run mr2); on 2 cores its CPU time gives about 15 minutes.
+
+The whole `.ci/run`, which calls `make check`, took 22 min 28 s on 8 cores and 138.4 CPU-minutes
+(user plus system of `.ci/run`, offset at every corner) in run ci7, while two single-thread trial
+runs shared the machine for about three minutes of it. Run ci8, the same on a clean clone of
+commit 527a9fc on an otherwise idle machine, gave every figure of ci7 unchanged in 23 min 18 s and
+143.6 CPU-minutes. On 2 cores that CPU time gives about 72 minutes.
 
 `.ci/run` installs the Python packages and calls `make check`. `make layout` draws sh_core into
 build/gds/sh_core.gds with Magic, `make extract` extracts it with its fingers merged into
