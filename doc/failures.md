@@ -378,7 +378,10 @@ already -77.2 dBc at the input pins, at 143 deg, where the pins' capacitance acc
 switch carries 234 fF, 47 fF of it to p1b, so the wells' return through their 1 um ties after
 each p1 edge was a suspect: with ties of 4 um (a trial copy, LVS clean) the pins' third harmonic at
 tt fell only from -77.2 to -78.5 dBc and the held figure did not move (-77.27 dBc), so the ties
-were kept at 1 um. Runs: THD decks with
+were kept at 1 um.
+The same deck with a 20 ps time step in place of 50 ps gave -77.24 dBc at tt (third harmonic at the
+pins -77.5 dBc at 143 deg) and -88.11 dBc at ff_cold (third harmonic -90.4 dBc), against -77.21 and
+-87.56 dBc, so the pins' term is no artefact of the time step. Runs: THD decks with
 every node recorded at tt, ss_cold, ff_cold and ff_hot on commit 7a23d7d (and at tt, ss_cold and
 ff_hot on its schematic), an AC sweep of the sampling configuration at the five corners, and the
 model bench at the five corners.
