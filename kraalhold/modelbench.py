@@ -365,22 +365,7 @@ def record_phase_deg(first):
 
 def record_values(text, count):
     """The held differential samples of the record deck's 'sample' lines, in order."""
-    samples = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "sample":
-            if len(fields) != 3:
-                raise BenchError(f"garbled sample line: {line.strip()!r}")
-            try:
-                samples[int(float(fields[1]))] = float(fields[2])
-            except ValueError:
-                raise BenchError(f"garbled sample line: {line.strip()!r}") from None
-    if sorted(samples) != list(range(count)):
-        raise BenchError(f"the record printed samples {sorted(samples)[:3]}..., expected 0 to {count - 1}")
-    values = np.array([samples[index] for index in range(count)])
-    if not np.all(np.isfinite(values)):
-        raise BenchError("a sample of the record is not finite")
-    return values
+    return indexed_lines(text, "sample", count, 1)[:, 0]
 
 
 def transistor_record(folder, header, netlist, nextstage, vdd, first=FIRST_READ_RISE):
@@ -449,24 +434,29 @@ def log_values(text, expected):
     return values
 
 
-def held_values(text, count):
-    """Held differential value, output common mode and summing-node common mode of each level."""
-    held = {}
+def indexed_lines(text, tag, count, width):
+    """The values of the deck's 'TAG index v1 .. vwidth' lines, one row an index from 0 to count - 1."""
+    rows = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0] == "held":
-            if len(fields) != 5:
-                raise BenchError(f"garbled held line: {line.strip()!r}")
+        if fields and fields[0] == tag:
+            if len(fields) != width + 2:
+                raise BenchError(f"garbled {tag} line: {line.strip()!r}")
             try:
-                held[int(float(fields[1]))] = [float(field) for field in fields[2:]]
+                rows[int(float(fields[1]))] = [float(field) for field in fields[2:]]
             except ValueError:
-                raise BenchError(f"garbled held line: {line.strip()!r}") from None
-    if sorted(held) != list(range(count)):
-        raise BenchError(f"the staircase printed held values {sorted(held)}, expected 0 to {count - 1}")
-    values = np.array([held[index] for index in range(count)])
+                raise BenchError(f"garbled {tag} line: {line.strip()!r}") from None
+    if sorted(rows) != list(range(count)):
+        raise BenchError(f"the deck printed {tag} lines {sorted(rows)[:5]}, expected 0 to {count - 1}")
+    values = np.array([rows[index] for index in range(count)])
     if not np.all(np.isfinite(values)):
-        raise BenchError("a held value is not finite")
+        raise BenchError(f"a {tag} value is not finite")
     return values
+
+
+def held_values(text, count):
+    """Held differential value, output common mode and summing-node common mode of each level."""
+    return indexed_lines(text, "held", count, 3)
 
 
 def read_table(path, vectors):
