@@ -1,6 +1,6 @@
 * tg_sweep: switch on-resistance over the input range
 .include ../ip/sh_flip.spice
-.include ../ip/sh_core.spice
+.include ../ip/sh_input.spice
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}

@@ -1,5 +1,6 @@
 * kraal-hold top level
 .include sh_core.spice
+.include sh_input.spice
 .include sh_flip.spice
 .include sh_clkgen.spice
 .include sh_bias.spice
@@ -9,6 +10,7 @@
 xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
 xbias vdd vss ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd vss vcmo vcmx sh_vcm
-xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
+xin inp inn ap an p1 p1b vdd vss sh_input
+xcore vdd vss ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
 xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
 .ends kraal_hold

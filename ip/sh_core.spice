@@ -2,7 +2,6 @@
 .include ota_fc.spice
 .include cmfb_sc.spice
 .include tgate.spice
-.include tgate_lvt.spice
 
 * Bottom-plate switch near vcmx (0.3 V), where a standard gate is driven hard. 4/4 um
 * (about 270 ohm at ss_cold, tg_sweep) keeps the summing node near vcmx while the input tracks.
@@ -10,10 +9,9 @@
 XTG a b on onb vdd vss tgate wn=4 wp=4
 .ends tg_bottom
 
-.subckt sh_core vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b
-* input switches, open on p1 after the bottom plates
-XSIP inp ap p1 p1b vdd vss tg_in
-XSIN inn an p1 p1b vdd vss tg_in
+.subckt sh_core vdd vss ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b
+* The input switches that drive ap and an are a leaf of their own (sh_input, or sh_input_boot
+* in the bootstrapped mode), drawn and extracted beside the core.
 
 * Sampling capacitors, 12 units of 10 x 10 um (206 fF) a side for 2.47 pF. The top
 * plate (c0) is on the summing node, so the bottom plate's substrate parasitic

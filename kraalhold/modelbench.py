@@ -59,7 +59,8 @@ vopen open 0 0
 # with the summing nodes far below ground.
 GAIN_POINT = """
 * gain point {name}: slow servo on the differential output, which carries its hold-phase load
-xc{name} vdd 0 in{name}p in{name}n ap{name} an{name} out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
+xi{name} in{name}p in{name}n ap{name} an{name} open closed vdd 0 {input}
+xc{name} vdd 0 ap{name} an{name} out{name}p out{name}n vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
 xf{name} vdd 0 ap{name} an{name} out{name}p out{name}n open closed closed open sh_flip
 xn{name} vdd 0 out{name}p out{name}n closed open closed open half nextstage
 vi{name}p in{name}p 0 {in_p}
@@ -117,7 +118,8 @@ echo "mp noise_done 1"
 # Outputs, input plates and summing nodes all driven, at the mid level's common modes; the next
 # stage hangs on the outputs. The gain point's vcmfb sets the sinks.
 SHORT_CIRCUIT = """
-xcs vdd 0 vcmx vcmx aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
+xis vcmx vcmx aps ans open closed vdd 0 {input}
+xcs vdd 0 aps ans outsp outsn vcmo vcmx vbp vbpc vbnc vbn vbcm open closed open closed closed open sh_core
 xnexts vdd 0 outsp outsn closed open closed open half nextstage
 vops outsp 0 dc {out_cm} ac 0
 vons outsn 0 dc {out_cm} ac 0
@@ -180,7 +182,8 @@ echo "mp c_load_n_f $&c_load_n"
 # Sampling configuration: 1 mV across each input switch at the swept voltage, and across each
 # bottom-plate switch at vcmx. The outputs are shorted as sh_flip shorts them.
 SWITCHES = """
-xcw vdd 0 inw inw apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn vbcm closed open closed open open closed sh_core
+xiw inw inw apw anw closed open vdd 0 {input}
+xcw vdd 0 apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn vbcm closed open closed open open closed sh_core
 vinw inw 0 {vic}
 vswp apw inw dc 1m
 vswn anw inw dc 1m
@@ -249,11 +252,11 @@ def capacitance_tables(text, count):
     return {"v": table[:, 0], "c_f": table[:, 1]}, {"v": table[:, 0], "c_f": table[:, 2]}
 
 
-def gain_points(common_modes, vic, names=("mid", "hi", "lo")):
+def gain_points(common_modes, vic, input_cell, names=("mid", "hi", "lo")):
     """Gain points, each at the (output, input) common modes of its level, its source at the level."""
     return "".join(
         GAIN_POINT.format(
-            name=name, target=GAIN_LEVELS[name], out_cm=common_modes[name][0], in_cm=common_modes[name][1],
+            name=name, input=input_cell, target=GAIN_LEVELS[name], out_cm=common_modes[name][0], in_cm=common_modes[name][1],
             in_p=vic + GAIN_LEVELS[name] / 2, in_n=vic - GAIN_LEVELS[name] / 2,
         )
         for name in names
@@ -284,7 +287,8 @@ rclk clksrc clk 50
 xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
 xbias vdd vss ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd vss vcmo vcmx sh_vcm
-xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
+xin inp inn ap an p1 p1b vdd vss {input}
+xcore vdd vss ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b sh_core
 xflip vdd vss ap an outp outn p1 p1b p2 p2b sh_flip
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 """
@@ -368,11 +372,11 @@ def record_values(text, count):
     return indexed_lines(text, "sample", count, 1)[:, 0]
 
 
-def transistor_record(folder, header, netlist, nextstage, vdd, first=FIRST_READ_RISE):
+def transistor_record(folder, header, netlist, nextstage, vdd, input_cell, first=FIRST_READ_RISE):
     """THD of the whole circuit's own 64-sample record at this corner."""
     half = vdd / 2
     deck = WHOLE_CIRCUIT.format(
-        title="64-sample sine record on the transistors", header=header, netlist=netlist,
+        title="64-sample sine record on the transistors", header=header, netlist=netlist, input=input_cell,
         nextstage=nextstage, vdd=vdd, half=half, bias=BIAS_A, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
         drive_p=f"sin({half} 0.3 9.0625meg 0 0 {record_phase_deg(first)})",
         drive_n=f"sin({half} -0.3 9.0625meg 0 0 {record_phase_deg(first)})",
@@ -478,19 +482,19 @@ def transconductance(table):
     return gm, slew
 
 
-def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes):
+def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, input_cell):
     vic = vdd / 2
     common = dict(header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A)
     decks = {
-        "gain": (gain_points(common_modes, vic) + GAIN_CONTROL,
+        "gain": (gain_points(common_modes, vic, input_cell) + GAIN_CONTROL,
                  ["vcmo_v", "out_mid_v", "out_hi_v", "out_lo_v", "cm_mid_v", "a0_mid", "a0_hi", "a0_lo"]),
-        "noise": (gain_points(common_modes, vic, ["mid"]) + NOISE_CONTROL, ["out_mid_v", "noise_done"]),
-        "short": (gain_points(common_modes, vic, ["mid"])
-                  + SHORT_CIRCUIT.format(out_cm=common_modes["mid"][0], in_cm=common_modes["mid"][1])
+        "noise": (gain_points(common_modes, vic, input_cell, ["mid"]) + NOISE_CONTROL, ["out_mid_v", "noise_done"]),
+        "short": (gain_points(common_modes, vic, input_cell, ["mid"])
+                  + SHORT_CIRCUIT.format(out_cm=common_modes["mid"][0], in_cm=common_modes["mid"][1], input=input_cell)
                   + SHORT_CONTROL.format(probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                   ["c_sum_p_f", "c_sum_n_f", "cs_p_f", "cs_n_f", "c_out_sum_p_f", "c_out_sum_n_f",
                    "c_load_p_f", "c_load_n_f"]),
-        "switches": (SWITCHES.format(vic=vic) + SWITCH_CONTROL.format(
+        "switches": (SWITCHES.format(vic=vic, input=input_cell) + SWITCH_CONTROL.format(
                          switch_low=round(vic - SWITCH_SPAN_V, 3), switch_high=round(vic + SWITCH_SPAN_V, 3),
                          cap_points=CAP_POINTS, cap_step=CAP_STEP_V, probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                      ["r_bottom_ohm", "switch_done"]),
@@ -547,12 +551,12 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
     return parameters, extra
 
 
-def transistor_staircase(folder, header, netlist, nextstage, vdd, first=FIRST_READ_RISE):
+def transistor_staircase(folder, header, netlist, nextstage, vdd, input_cell, first=FIRST_READ_RISE):
     levels = model.STAIRCASE_LEVELS
     pwl_p, pwl_n = staircase_sources(vdd, levels, first)
     last_read = read_time(len(levels) - 1, first)
     deck = WHOLE_CIRCUIT.format(
-        title="held-value staircase on the transistors", header=header, netlist=netlist,
+        title="held-value staircase on the transistors", header=header, netlist=netlist, input=input_cell,
         nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A, source=SOURCE_OHM, clock=CLOCK.format(vdd=vdd),
         drive_p=f"pwl({pwl_p})", drive_n=f"pwl({pwl_n})",
     ) + STAIRCASE_CONTROL.format(
@@ -638,6 +642,7 @@ def report(parameters, extra, levels, held, figures, thd_transistor):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kraalhold.modelbench")
     parser.add_argument("--nextstage", default="benches/nextstage.spice")
+    parser.add_argument("--input", default="sh_input", help="the input switches' leaf: sh_input or sh_input_boot")
     arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -652,9 +657,9 @@ def main(argv=None):
         nextstage = without_includes(arguments.nextstage)
 
         first = lead_periods(os.environ, FIRST_READ_RISE)
-        levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, first)
-        thd_transistor = transistor_record(folder, header, netlist, nextstage, vdd, first)
-        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes)
+        levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, arguments.input, first)
+        thd_transistor = transistor_record(folder, header, netlist, nextstage, vdd, arguments.input, first)
+        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, arguments.input)
         extra["cm_drift_mv"] = timing["cm_drift_mv"]
         parameters["t_track_s"] = timing["t_track_s"]
         parameters["t_hold_s"] = timing["t_hold_s"]

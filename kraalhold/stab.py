@@ -125,7 +125,8 @@ rclk clksrc clk 50
 xclk vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob sh_clkgen
 xbias vdd vss ibias vbp vbpc vbnc vbn vbcm sh_bias
 xvcm vdd vss vcmo vcmx sh_vcm
-xcore vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b vcmfb_c vcmfb_a sh_core_break
+xin inp inn ap an p1 p1b vdd vss sh_input
+xcore vdd vss ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b vcmfb_c vcmfb_a sh_core_break
 xflip vdd vss apf anf outp outn p1 p1b p2 p2b sh_flip
 xnext vddnext vss outp outn p2o p2ob p2ao p2aob half nextstage
 
