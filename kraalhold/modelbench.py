@@ -230,6 +230,97 @@ end
 GAIN_LEVELS = {"lo": -0.6, "mid": 0.0, "hi": 0.6}
 
 
+# The bootstrapped switch conducts only with its boost capacitor charged, which no operating point
+# gives, so its sweep is a transient: one clock period a level, the leaf's own p1 low for the first
+# half while the capacitor charges. Late in the track half, 1 mV across each switch gives R_on;
+# then a ramp of RAMP_V in RAMP_S, with the plates following through those sources, gives the
+# capacitances as the AC deck defines them, with the ramp's slope in place of the angular frequency.
+# vcmfb is held at vbn, because the AC deck's servo on it rings in a transient. The capacitive
+# currents are a few microamps beside the switches' 60 uA, so the deck runs at reltol 1e-5: at
+# 1e-4 the capacitances scattered by 10 %.
+RAMP_V = 0.01
+RAMP_S = 5e-9
+CLOCKED_SWITCHES = """
+vpw pw 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+vpwb pwb 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
+xiw inw inw apw anw pw pwb vdd 0 {input}
+xcw vdd 0 apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn vbcm closed open closed open open closed sh_core
+vinw inw 0 pwl({levels})
+vswp apw inw dc 1m
+vswn anw inw dc 1m
+bbwp xbwp 0 v = v(vcmx) + 1m
+vibwp xbwp xcw.xp dc 0
+bbwn xbwn 0 v = v(vcmx) + 1m
+vibwn xbwn xcw.xn dc 0
+vcmw xcw.vcmfb vbn dc 0
+"""
+
+CLOCKED_SWITCH_CONTROL = """
+.options reltol=1e-5
+.control
+set num_threads=1
+save v(inw) i(vswp) i(vswn) i(vinw) i(vibwp) i(vibwn)
+op
+let r_bottom = 2m/(abs(i(vibwp)) + abs(i(vibwn)))
+echo "mp r_bottom_ohm $&r_bottom"
+tran 20p {stop}n
+let isum = i(vswp) + i(vswn)
+let ipin = i(vswp) + i(vswn) - i(vinw)
+let k = 0
+while k < {points}
+  let tr = k*50e-9 + 37e-9
+  let tc = tr + {ramp_ns}e-9
+  meas tran level find v(inw) at=$&tr
+  meas tran ip find i(vswp) at=$&tr
+  meas tran in find i(vswn) at=$&tr
+  meas tran sum0 find isum at=$&tr
+  meas tran sum1 find isum at=$&tc
+  meas tran pin0 find ipin at=$&tr
+  meas tran pin1 find ipin at=$&tc
+  let r_p = 1m/abs(ip)
+  let r_n = 1m/abs(in)
+  let c_in = (pin1 - pin0)/(2*{slope})
+  let c_plate = -(sum1 - sum0)/(2*{slope})
+  echo "ron $&k $&level $&r_p $&r_n"
+  echo "cap $&level $&c_in $&c_plate"
+  let k = k + 1
+end
+echo "mp switch_done 1"
+.endc
+.end
+"""
+
+
+def clocked_levels(low, step, points):
+    """PWL of the swept input: each level from its period's start, a ramp late in its track half."""
+    pairs = []
+    for index in range(points):
+        level = low + index * step
+        start = index * 50e-9
+        pairs += [(start + 0.1e-9 if index else 0.0, level), (start + 38e-9, level),
+                  (start + 38e-9 + RAMP_S, level + RAMP_V), (start + 49.9e-9, level + RAMP_V)]
+    return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in pairs)
+
+
+def clocked_switch_deck(vic, vdd, input_cell):
+    low = round(vic - SWITCH_SPAN_V, 3)
+    return CLOCKED_SWITCHES.format(
+        vdd=vdd, input=input_cell, levels=clocked_levels(low, CAP_STEP_V, CAP_POINTS),
+    ) + CLOCKED_SWITCH_CONTROL.format(
+        stop=f"{CAP_POINTS * 50:.1f}", points=CAP_POINTS, ramp_ns=RAMP_S * 1e9, slope=RAMP_V / RAMP_S,
+    )
+
+
+def clocked_resistance(text, count):
+    """Swept level and on-resistance of both sides from the clocked deck's 'ron' lines."""
+    rows = indexed_lines(text, "ron", count, 3)
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise BenchError("the clocked sweep's levels do not rise")
+    return rows
+
+
+
+
 def capacitance_tables(text, count):
     """Input-pin and plate capacitance of one side at each level of the switch deck's 'cap' lines."""
     rows = []
@@ -482,7 +573,7 @@ def transconductance(table):
     return gm, slew
 
 
-def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, input_cell):
+def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, input_cell, clocked=False):
     vic = vdd / 2
     common = dict(header=header, netlist=netlist, nextstage=nextstage, vdd=vdd, half=vdd / 2, bias=BIAS_A)
     decks = {
@@ -499,6 +590,8 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
                          cap_points=CAP_POINTS, cap_step=CAP_STEP_V, probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                      ["r_bottom_ohm", "switch_done"]),
     }
+    if clocked:
+        decks["switches"] = (clocked_switch_deck(vic, vdd, input_cell), ["r_bottom_ohm", "switch_done"])
     values = {}
     logs = {}
     for name, (body, expected) in decks.items():
@@ -514,7 +607,11 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
 
     short = read_table(Path(folder) / "shortcircuit.txt", 3)
     gm, slew = transconductance(short)
-    switch = read_table(Path(folder) / "switch.txt", 2)
+    if clocked:
+        rows = clocked_resistance(logs["switches"], CAP_POINTS)
+        switch = np.column_stack([rows[:, 0], rows[:, 1], rows[:, 0], rows[:, 2]])
+    else:
+        switch = read_table(Path(folder) / "switch.txt", 2)
     noise = read_table(Path(folder) / "noise.txt", 1)
 
     parameters = {
@@ -643,6 +740,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kraalhold.modelbench")
     parser.add_argument("--nextstage", default="benches/nextstage.spice")
     parser.add_argument("--input", default="sh_input", help="the input switches' leaf: sh_input or sh_input_boot")
+    parser.add_argument("--clocked-switch", action="store_true",
+                        help="sweep the input switch in a clocked transient, for a leaf that conducts only after its own precharge")
     arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -659,7 +758,8 @@ def main(argv=None):
         first = lead_periods(os.environ, FIRST_READ_RISE)
         levels, held, timing, common_modes = transistor_staircase(folder, header, netlist, nextstage, vdd, arguments.input, first)
         thd_transistor = transistor_record(folder, header, netlist, nextstage, vdd, arguments.input, first)
-        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, arguments.input)
+        parameters, extra = block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes, arguments.input,
+                                             arguments.clocked_switch)
         extra["cm_drift_mv"] = timing["cm_drift_mv"]
         parameters["t_track_s"] = timing["t_track_s"]
         parameters["t_hold_s"] = timing["t_hold_s"]
