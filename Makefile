@@ -2,23 +2,30 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/kraal_hold.toml
+BOOT := signoff/kraal_hold_boot.toml
 TT_BENCHES := offset func thd settle stab model power noise startup holdiso
+BOOT_BENCHES := func model power startup holdiso
 
-.PHONY: run check test signoff pending review layout extract layout-png crossings datasheet model-sweep
+.PHONY: run check test signoff pending review layout extract layout-png crossings datasheet model-sweep boot-decks
 
-# Whole circuit at the typical corner, the benches side by side on the machine's cores. Each bench
-# has its own run folder and ngspice runs one thread, so the target takes about as long as its
-# longest bench. Logs go to build/run/BENCH.log and are printed in order at the end.
+# Whole circuit at the typical corner in both input modes, the benches side by side on the machine's
+# cores. Each bench has its own run folder and ngspice runs one thread, so the target takes about as
+# long as its longest bench. Logs go to build/run/CONFIG.BENCH.log and are printed in order at the end.
 run: layout extract
 	@rm -rf build/run; mkdir -p build/run; \
-	printf '%s\n' $(TT_BENCHES) | xargs -P $$(nproc) -I{} sh -c \
-	  'signoff sim $(MAIN) {} --corner tt > build/run/{}.log 2>&1; echo $$? > build/run/{}.status'; \
+	{ printf '$(MAIN) %s\n' $(TT_BENCHES); printf '$(BOOT) %s\n' $(BOOT_BENCHES); } | \
+	xargs -P $$(nproc) -L 1 sh -c \
+	  'name=$$(basename $$0 .toml).$$1; signoff sim $$0 $$1 --corner tt > build/run/$$name.log 2>&1; echo $$? > build/run/$$name.status'; \
 	failed=""; \
-	for bench in $(TT_BENCHES); do \
-	  echo "== $$bench"; cat build/run/$$bench.log; \
-	  if [ "$$(cat build/run/$$bench.status)" != 0 ]; then failed="$$failed $$bench"; fi; \
+	for name in $(addprefix kraal_hold.,$(TT_BENCHES)) $(addprefix kraal_hold_boot.,$(BOOT_BENCHES)); do \
+	  echo "== $$name"; cat build/run/$$name.log; \
+	  if [ "$$(cat build/run/$$name.status)" != 0 ]; then failed="$$failed $$name"; fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make run failed:$$failed"; exit 1; fi
+
+# the bootstrapped mode's decks, written from the transmission-gate mode's
+boot-decks:
+	python3 scripts/boot_decks.py
 
 check: test signoff pending
 

@@ -18,6 +18,7 @@ SWITCH_SPAN_V = 0.35
 CAP_STEP_V = 0.05
 CAP_POINTS = int(round(2 * SWITCH_SPAN_V / CAP_STEP_V)) + 1
 TARGET_TOLERANCE_V = 2e-3
+SHORT_DRIVES = 5
 
 # clock as in the whole-circuit benches: high samples, low holds
 CLOCK = "pulse(0 {vdd} 25n 100p 100p 24.9n 50n)"
@@ -137,11 +138,28 @@ SHORT_CONTROL = """
 .control
 set num_threads=1
 op
-dc vds -0.4 0.4 0.005
-let ip = i(vops)
-let in = i(vons)
-let idiff = ip - in
-wrdata shortcircuit.txt ip in idiff
+
+* output currents at the five drives that gm and the slewing current need
+setplot const
+let drives = vector(5)
+let drives[0] = -0.4
+let drives[1] = -0.005
+let drives[2] = 0
+let drives[3] = 0.005
+let drives[4] = 0.4
+let k = 0
+while k < 5
+  let drive = drives[k]
+  alter @vds[dc] = $&drive
+  op
+  let ip = i(vops)
+  let in = i(vons)
+  echo "short $&k $&drive $&ip $&in"
+  destroy all
+  setplot const
+  let k = k + 1
+end
+alter @vds[dc] = 0
 
 * capacitances at 1 MHz, one drive at a time
 alter @vds[acmag] = 1
@@ -605,7 +623,9 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
         if abs(values[name] - target) > TARGET_TOLERANCE_V:
             raise BenchError(f"gain point {name} is {values[name]:.4f} V, off its target {target} V")
 
-    short = read_table(Path(folder) / "shortcircuit.txt", 3)
+    drives = indexed_lines(logs["short"], "short", SHORT_DRIVES, 3)
+    short = np.column_stack([drives[:, 0], drives[:, 1], drives[:, 0], drives[:, 2],
+                             drives[:, 0], drives[:, 1] - drives[:, 2]])
     gm, slew = transconductance(short)
     if clocked:
         rows = clocked_resistance(logs["switches"], CAP_POINTS)
