@@ -43,26 +43,28 @@ review:
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# drawn core
-layout: build/gds/sh_core.gds
+# Drawn leaves, each from its own script in layout/, which sources the shared helpers
+LEAVES := sh_core sh_input
 
-build/gds/sh_core.gds: layout/sh_core.tcl
+layout: $(LEAVES:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sh_core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
 	test -s $@
 
 # extraction with merged fingers, which every whole-circuit bench simulates
-extract: build/extracted/sh_core.spice
+extract: $(LEAVES:%=build/extracted/%.spice)
 
-build/extracted/sh_core.spice: build/gds/sh_core.gds layout/extract.tcl kraalhold/fingers.py kraalhold/netlist.py
-	rm -f $@ build/extracted/sh_core.magic.spice
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
-	grep -q '^.subckt sh_core ' build/extracted/sh_core.magic.spice
-	python3 -m kraalhold.fingers build/extracted/sh_core.magic.spice $@
+build/extracted/%.spice: build/gds/%.gds layout/extract.tcl kraalhold/fingers.py kraalhold/netlist.py
+	rm -f $@ build/extracted/$*.magic.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl </dev/null
+	grep -q '^.subckt $* ' build/extracted/$*.magic.spice
+	python3 -m kraalhold.fingers build/extracted/$*.magic.spice $@
 
-# picture of the drawn core for the docs
-layout-png: build/gds/sh_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py
+# pictures of the drawn leaves for the docs
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LEAVES)
 
 # Crossings of the ranges, outside CI. Every bench runs at every crossing even after a failure,
 # and the target fails at the end if any run did: signoff sim exits 1 on a missed row as well as

@@ -1,25 +1,34 @@
-"""Render build/gds/sh_core.gds to doc/sh_core_layout.png with KLayout."""
+"""Render each drawn leaf, build/gds/CELL.gds, to doc/CELL_layout.png with KLayout."""
 import os
 import sys
 
 import pya
 
-SOURCE = "build/gds/sh_core.gds"
-TARGET = "doc/sh_core_layout.png"
+LEAVES = ("sh_core", "sh_input")
+LIMIT = 300_000
 
-if not os.path.exists(SOURCE):
-    sys.exit(f"{SOURCE} is missing: run make layout first")
 
-view = pya.LayoutView()
-view.load_layout(SOURCE, 0)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.zoom_fit()
-view.save_image(TARGET, 900, 900)
+def render(cell):
+    source = f"build/gds/{cell}.gds"
+    target = f"doc/{cell}_layout.png"
+    if not os.path.exists(source):
+        sys.exit(f"{source} is missing: run make layout first")
+    view = pya.LayoutView()
+    view.load_layout(source, 0)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    # the longer side gets 900 pixels, so a narrow leaf keeps its shape
+    box = view.active_cellview().cell.dbbox()
+    scale = 900 / max(box.width(), box.height())
+    view.zoom_box(box)
+    view.save_image(target, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
+    size = os.path.getsize(target)
+    if size > LIMIT:
+        sys.exit(f"{target} is {size} bytes, over {LIMIT // 1000} kB")
+    print(f"generated {target} ({size} bytes) from {source}")
 
-size = os.path.getsize(TARGET)
-if size > 300_000:
-    sys.exit(f"{TARGET} is {size} bytes, over 300 kB")
-print(f"generated {TARGET} ({size} bytes) from {SOURCE}")
+
+for cell in sys.argv[1:] or LEAVES:
+    render(cell)
