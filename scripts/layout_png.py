@@ -22,8 +22,9 @@ def render(cell):
     # the longer side gets 900 pixels, so a narrow leaf keeps its shape
     box = view.active_cellview().cell.dbbox()
     scale = 900 / max(box.width(), box.height())
-    view.zoom_box(box)
-    view.save_image(target, max(1, round(box.width() * scale)), max(1, round(box.height() * scale)))
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
+    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
     size = os.path.getsize(target)
     if size > LIMIT:
         sys.exit(f"{target} is {size} bytes, over {LIMIT // 1000} kB")

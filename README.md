@@ -24,10 +24,12 @@ feedback, bias, references and the non-overlapping clock generator.
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```
 
-The drawn core, 311.0 by 469.6 um, with the two Cs arrays and the hold load on the right
-(doc/layout.md):
+The drawn core, 300.4 by 389.6 um, with the two Cs arrays and the hold load on the right, and the
+input switches sh_input, 64.4 by 131.1 um, drawn as a leaf of their own beside it (doc/layout.md):
 
 ![sh_core layout](doc/sh_core_layout.png)
+
+![sh_input layout](doc/sh_input_layout.png)
 
 ## Results
 
@@ -118,11 +120,11 @@ runs shared the machine for about three minutes of it. Run ci8, the same on a cl
 commit 527a9fc on an otherwise idle machine, gave every figure of ci7 unchanged in 23 min 18 s and
 143.6 CPU-minutes. On 2 cores that CPU time gives about 72 minutes.
 
-`.ci/run` installs the Python packages and calls `make check`. `make layout` draws sh_core into
-build/gds/sh_core.gds with Magic, `make extract` extracts it with its fingers merged into
-build/extracted/sh_core.spice, which every whole-circuit bench simulates, and `make layout-png`
-redraws doc/sh_core_layout.png. `make run` and `make check` build the layout and its extraction
-first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
+`.ci/run` installs the Python packages and calls `make check`. `make layout` draws the leaves
+sh_core and sh_input into build/gds/CELL.gds with Magic, `make extract` extracts each with its
+fingers merged into build/extracted/CELL.spice, which every whole-circuit bench simulates, and
+`make layout-png` redraws doc/CELL_layout.png. `make run` and `make check` build the layouts and
+their extractions first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
 swing at both slow corners, the noise split at ff_hot, the common-mode kick at every corner), whose
 results are kept in doc/review_runs.md. `make crossings` runs seven benches at the six crossings of
 review/crossings.toml, outside CI, and doc/crossings.md keeps the figures. `make model-sweep`
@@ -155,8 +157,8 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
 | kraalhold/ | the Python model and its bench, the THD, loop-gain and noise-split measurements, the shared ngspice runner and the finger merge of the extraction, with their tests in tests/ |
-| layout/ | the Magic scripts that draw sh_core and extract it (`make layout extract`, see doc/layout.md) |
-| scripts/ | the scripts that render the layout picture (`make layout-png`) and the datasheet's curves (`make datasheet`) |
+| layout/ | the Magic scripts that draw sh_core and sh_input from shared helpers and extract them (`make layout extract`, see doc/layout.md) |
+| scripts/ | the scripts that render the layout pictures (`make layout-png`) and the datasheet's curves (`make datasheet`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | architecture, layout, design review, failures, review runs, crossings, datasheet |

@@ -435,7 +435,9 @@ At 9.0625 MHz and full scale the model gives -59.76 dBc at ss_cold and the trans
 
 ### Layout
 
-The drawn core sh_core, 311.0 by 469.6 um, with the two Cs arrays and the hold load on the right.
-doc/layout.md describes the floorplan.
+The drawn core sh_core, 300.4 by 389.6 um, with the two Cs arrays and the hold load on the right,
+and the input switches sh_input, 64.4 by 131.1 um. doc/layout.md describes the floorplans.
 
 ![sh_core layout](sh_core_layout.png)
+
+![sh_input layout](sh_input_layout.png)
