@@ -14,12 +14,12 @@ feedback, bias, references and the non-overlapping clock generator.
            ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
-   ┌───────────────────────────── sh_core ──────────────────────────────────────┐
-   │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
-   │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
-   │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
-   └─────────┬───────────────────────────────────────────────────────┬──────────┘
+   ┌ sh_input (drawn) ┐ ┌──────────────────── sh_core (drawn) ──────────────────────┐
+   │ inp ─[TGw p1]─ ap ─┼─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                              │
+   │ inn ─[TGw p1]─ an ─┼─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                              │
+   └──────────────────┘ │            └─► folded-cascode OTA ─► outp, outn           │
+     or sh_input_boot:  │                SC CMFB (p1, p2) ◄─ vcmo, vbcm             │
+     bootstrapped NMOS  └───────┬───────────────────────────────────────┬───────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TGw p1]─ outn
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```

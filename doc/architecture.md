@@ -31,12 +31,12 @@ any other action must wait for p2o to fall.
            ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
-   ┌───────────────────────────── sh_core (drawn) ──────────────────────────────┐
-   │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
-   │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
-   │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
-   └─────────┬───────────────────────────────────────────────────────┬──────────┘
+   ┌ sh_input (drawn) ┐ ┌──────────────────── sh_core (drawn) ──────────────────────┐
+   │ inp ─[TGw p1]─ ap ─┼─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                              │
+   │ inn ─[TGw p1]─ an ─┼─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                              │
+   └──────────────────┘ │            └─► folded-cascode OTA ─► outp, outn           │
+     or sh_input_boot:  │                SC CMFB (p1, p2) ◄─ vcmo, vbcm             │
+     bootstrapped NMOS  └───────┬───────────────────────────────────────┬───────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TG p1]─ outn
    TGw: lvt TG with switched wells
    bench:    source 50 ohm per side ─► inp, inn     outp, outn ─► next stage (1 pF per side)
@@ -44,13 +44,17 @@ any other action must wait for p2o to fall.
 
 ## Blocks and ports
 
-Every block is one hand-written SPICE file in ip/. sh_core is the drawn leaf and includes the files
-of its parts. The top file only wires the leaf blocks.
+Every block is one hand-written SPICE file in ip/. sh_core and the input leaves are drawn, and
+each includes the files of its parts. The top files only wire the leaf blocks. The two input modes
+have one top file each, and they differ only in the input leaf.
 
 | Block | Ports | Contents |
 |---|---|---|
-| kraal_hold | vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob | top level, instances only |
-| sh_core | vdd vss inp inn ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, input and bottom-plate switches |
+| kraal_hold | vdd vss inp inn outp outn clk ibias p2o p2ob p2ao p2aob | top level of the transmission-gate mode, instances only |
+| kraal_hold_boot | the same | top level of the bootstrapped mode, sh_input_boot in place of sh_input |
+| sh_input | inp inn ap an p1 p1b vdd vss | input switches, one lvt TG with switched wells a side |
+| sh_input_boot | inp inn ap an p1 p1b vdd vss | input switches, one bootstrapped NMOS a side |
+| sh_core | vdd vss ap an outp outn vcmo vcmx vbp vbpc vbnc vbn vbcm p1 p1b p1a p1ab p2 p2b | OTA, SC CMFB, two Cs, bottom-plate switches, hold load |
 | sh_flip | vdd vss ap an outp outn p1 p1b p2 p2b | flip switches and the output short |
 | sh_clkgen | vdd vss clk p1 p1b p1a p1ab p2 p2b p2o p2ob p2ao p2aob | non-overlapping generator with advanced phases and the next stage's buffered copies |
 | sh_bias | vdd vss ibias vbp vbpc vbnc vbn vbcm | mirrors and wide-swing cascode bias from the bench current |
