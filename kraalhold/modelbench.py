@@ -250,9 +250,11 @@ GAIN_LEVELS = {"lo": -0.6, "mid": 0.0, "hi": 0.6}
 
 # The bootstrapped switch conducts only with its boost capacitor charged, which no operating point
 # gives, so its sweep is a transient: one clock period a level, the leaf's own p1 low for the first
-# half while the capacitor charges. Late in the track half, 1 mV across each switch gives R_on;
-# then a ramp of RAMP_V in RAMP_S, with the plates following through those sources, gives the
-# capacitances as the AC deck defines them, with the ramp's slope in place of the angular frequency.
+# half while the capacitor charges. Late in the track half, 1 mV across each switch gives R_on.
+# Then, with nothing across the switches, a ramp of RAMP_V in RAMP_S on pins and plates alike gives
+# the capacitances as the AC deck defines them, with the ramp's slope in place of the angular
+# frequency. With the 1 mV left on, the switch current's own drift over the ramp read as +-30 fF
+# on the bootstrapped switch's 30 fF.
 # vcmfb is held at vbn, because the AC deck's servo on it rings in a transient. The capacitive
 # currents are a few microamps beside the switches' 60 uA, so the deck runs at reltol 1e-5: at
 # 1e-4 the capacitances scattered by 10 %.
@@ -264,8 +266,8 @@ vpwb pwb 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 xiw inw inw apw anw pw pwb vdd 0 {input}
 xcw vdd 0 apw anw outw outw vcmo vcmx vbp vbpc vbnc vbn vbcm closed open closed open open closed sh_core
 vinw inw 0 pwl({levels})
-vswp apw inw dc 1m
-vswn anw inw dc 1m
+vswp apw inw pwl({offsets})
+vswn anw inw pwl({offsets})
 bbwp xbwp 0 v = v(vcmx) + 1m
 vibwp xbwp xcw.xp dc 0
 bbwn xbwn 0 v = v(vcmx) + 1m
@@ -287,13 +289,14 @@ let ipin = i(vswp) + i(vswn) - i(vinw)
 let k = 0
 while k < {points}
   let tr = k*50e-9 + 37e-9
-  let tc = tr + {ramp_ns}e-9
+  let tb = k*50e-9 + 37.95e-9
+  let tc = k*50e-9 + 42e-9
   meas tran level find v(inw) at=$&tr
   meas tran ip find i(vswp) at=$&tr
   meas tran in find i(vswn) at=$&tr
-  meas tran sum0 find isum at=$&tr
+  meas tran sum0 find isum at=$&tb
   meas tran sum1 find isum at=$&tc
-  meas tran pin0 find ipin at=$&tr
+  meas tran pin0 find ipin at=$&tb
   meas tran pin1 find ipin at=$&tc
   let r_p = 1m/abs(ip)
   let r_n = 1m/abs(in)
@@ -320,12 +323,23 @@ def clocked_levels(low, step, points):
     return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in pairs)
 
 
+def clocked_offsets(points):
+    """PWL of the 1 mV across each switch, taken away before each ramp."""
+    pairs = []
+    for index in range(points):
+        start = index * 50e-9
+        pairs += [(start + 0.1e-9 if index else 0.0, 1e-3), (start + 37.5e-9, 1e-3),
+                  (start + 37.6e-9, 0.0), (start + 49.9e-9, 0.0)]
+    return " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in pairs)
+
+
 def clocked_switch_deck(vic, vdd, input_cell):
     low = round(vic - SWITCH_SPAN_V, 3)
     return CLOCKED_SWITCHES.format(
         vdd=vdd, input=input_cell, levels=clocked_levels(low, CAP_STEP_V, CAP_POINTS),
+        offsets=clocked_offsets(CAP_POINTS),
     ) + CLOCKED_SWITCH_CONTROL.format(
-        stop=f"{CAP_POINTS * 50:.1f}", points=CAP_POINTS, ramp_ns=RAMP_S * 1e9, slope=RAMP_V / RAMP_S,
+        stop=f"{CAP_POINTS * 50:.1f}", points=CAP_POINTS, slope=RAMP_V / RAMP_S,
     )
 
 
