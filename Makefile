@@ -47,6 +47,8 @@ review:
 	signoff sim $(MAIN) ota_gain --corner ss_cold
 	signoff sim $(MAIN) noise_split --corner ff_hot --schematic
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(MAIN) cm_kick --corner $$corner || exit 1; done
+	for corner in ss_cold ss_hot ff_cold; do signoff sim $(MAIN) thd_split --corner $$corner || exit 1; done
+	for corner in ss_cold ss_hot ff_cold; do signoff sim $(BOOT) thd_split --corner $$corner || exit 1; done
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -9,7 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
-DECKS = ("func", "holdiso", "startup", "power")
+DECKS = ("func", "holdiso", "startup", "power", "thd_split")
 SOURCE = Path("benches")
 TARGET = Path("benches/boot")
 TOP = "kraal_hold"
