@@ -18,7 +18,11 @@ KIT_PREFIX = "sky130_fd_pr__"
 # times over them, at both signs, while both phases come and go.
 PERIODS = 16
 
-STRESS_CONTROL = """.control
+# Gear integration: with the bootstrapped leaf's light load on p1 and p1b, the default trapezoidal
+# rule rings on the clock pins by some tens of millivolts, which is the simulator's and would be
+# read as stress.
+STRESS_CONTROL = """.options method=gear
+.control
 set num_threads=1
 save {saves}
 tran 50p {stop}n

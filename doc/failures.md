@@ -417,3 +417,51 @@ CMFB sink halves at 0.75 um 1.68 and 0.501; with vbpc, vbnc and vcmo held by ide
 2 times as wide (0.10 and 0.19 mW) 0.440 and 0.475 without an overshoot, and with 0.25 pF as well
 0.449 (ss_hot 0.424). Runs: func with every lead-in sample's common mode and bias voltages printed,
 on copies of the tree, one per trial and corner.
+
+## Bootstrapped switch: bottom plate pulled below vss at turn-on
+
+Symptom: in the first cuts of sh_input_boot the boost capacitor's bottom plate went 0.4 V below vss
+as p1 rose, and the junctions on it conducted. Cause: the gate charges from the top plate at turn-on,
+and until the gate is up the input-side device (XBIN) is off, so the bottom plate floated and
+followed the top plate's charge down. Fix: a small inverter on the cascode node drives XHELD, which
+holds the bottom plate at vss until the gate is up (16/0.15 um, so the gate's charging current
+leaves little drop). Run: scratch leaf decks at ss_cold and ff_cold on the schematic.
+
+## Bootstrapped switch: clock kicks on its control node
+
+Symptom: the control node of the top-to-gate PMOS went about 80 mV past the rails at ff_cold on
+each clock edge, which set the worst voltage across XOFF and XKICK. Cause: the node is small and
+both its devices are gated by p1, so their overlap capacitance kicks it. Fix: a MOS capacitor of
+about 17 fF (XCC, 2/1 um) from the control node to the bottom plate, which cut the kicks to about
+50 mV. The leaf's worst terminal pair is still above our 1.98 V, see the next entry. Run: scratch
+whole-circuit stress deck at ff_cold on the schematic.
+
+## Bootstrapped switch above 1.98 V across a device
+
+Symptom: the largest voltage across two terminals of a device of sh_input_boot, over a full-scale
+9.0625 MHz record, is 2.035 V at ff_cold and 2.024 V at ff_hot on the schematic (gear integration),
+against our 1.98 V. Cause: two of them. The clock pin p1b itself swings from -0.012 to 2.034 V at
+ff_cold, because its driver in sh_clkgen, sized for the transmission gates' 2.6 pF of gates, now
+drives a few femtofarads and its edges overshoot the rails, so every device gated by p1 or p1b with
+a terminal on a rail is above 1.98 V whatever the leaf does. Inside the leaf, the gate and the
+bottom plate differ by 2.035 V at turn-off at ff_cold, some 55 mV above the vdd that the boost
+capacitor holds. Attempts, none enough: (1) holding and cancelling
+devices on the control and cascode nodes (XPULLP, XPULLC, XHOLD); (2) the 17 fF capacitor on the
+control node (previous entry), which took the kicks from 80 to 50 mV; (3) the top-to-gate PMOS at
+8 um in place of 4 um, which took the leaf's own worst pair to 2.0225 V but cut the turn-off margin
+before p2 at ff_cold from 154 to 116 ps, and was not kept. Meeting the row needs the clock edges of
+sh_clkgen slowed or clamped for this load, which both modes share. The row stress stays in
+signoff/pending. Run: scratch whole-circuit stress deck at ff_cold and ff_hot on the schematic, and
+the stress bench of signoff/kraal_hold_boot.toml.
+
+## False third harmonic from trapezoidal ringing on the clock pins
+
+Symptom: with the bootstrapped leaf, every bin of the THD record at ff_cold sat near -90 dBc, and
+the drop across the 50 ohm source carried an alternating +-50 uV. Cause: the p1b driver, now
+lightly loaded, rings numerically under ngspice's default trapezoidal integration; the same deck
+with gear integration is smooth (second difference of the input about 1.4 uV) and gives -91.9 dBc
+in place of -86.0 dBc at ff_cold. The rs-free well-junction card was not involved: the artefact is
+there with and without the junction. Fix: none in the benches yet, which keep the default
+integration as the transmission-gate mode's do; the figures at ff_cold and ff_hot in this mode are
+therefore pessimistic by several dB. Run: scratch THD decks at ss_cold and ff_cold, every time point
+of inp over 1.0 to 1.5 us.
