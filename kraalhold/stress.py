@@ -15,7 +15,9 @@ from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
 KIT_PREFIX = "sky130_fd_pr__"
 
 # Lead-in as in the THD deck, then 16 held periods: the 9.0625 MHz sine visits its peaks several
-# times over them, at both signs, while both phases come and go.
+# times over them, at both signs, while both phases come and go. Only those periods are read. In
+# the lead-in from the operating point the outputs start near a rail, and the held plate that the
+# input switch sees reached 2.1 V at ff_hot, which is the bench's start and not the circuit's.
 PERIODS = 16
 
 # Gear integration: with the bootstrapped leaf's light load on p1 and p1b, the default trapezoidal
@@ -141,6 +143,9 @@ def main(argv=None):
         table = read_columns(folder / "stress.txt", 2 * len(nets))
         if table.shape[1] != 2 * len(nets):
             raise StressError(f"stress.txt holds {table.shape[1]} columns, expected {2 * len(nets)}")
+        table = table[table[:, 0] >= (first - 1) * 50e-9]
+        if table.shape[0] < 2:
+            raise StressError("stress.txt holds no time point after the lead-in")
         results = worst_pairs(table, nets, [(name, [node_name(net) for net in terminals])
                                             for name, terminals in found])
     except (SpiceError, OSError, ValueError) as error:

@@ -100,6 +100,41 @@ The wells are therefore switched: each body joins the driven terminal only while
 and goes to vss (p-well) or vdd (n-well) while it is off. The body switches are small standard
 devices whose own junctions stay reverse biased.
 
+### The bootstrapped input switch
+
+The second input mode, kraal_hold_boot, has sh_input_boot in place of the TG pair. Each side is one
+lvt NMOS (32/0.15 um, 8 fingers) whose gate is held at the input plus a boost voltage while p1 is
+high, so its on-resistance no longer moves with the level (about 22 ohm at ss_cold, flat within
+0.1 ohm) and it puts only about 30 fF on the input pin, against 0.43 to 1.30 pF for the TG. The
+switch sits in an isolated p-well over deep n-well. The well is tied to the input while the switch
+is on and to the boost capacitor's bottom plate, which is then at vss, while it is off, so no
+junction between the well and the held plate is forward biased in the hold.
+
+| Device | Role |
+|---|---|
+| XCB, 30 x 30 um MIM | boost capacitor, about 1.85 pF, top plate (c0) on the boosted node |
+| XCHG, PMOS in an n-well on the top plate | charges the top plate to vdd in the hold |
+| XBRST, XHELD | hold the bottom plate at vss in the hold and at turn-on until the gate is up |
+| XBIN | joins the bottom plate to the input once the gate is up |
+| XBST, PMOS in an n-well on the top plate | joins the top plate to the gate while p1 is high |
+| XCAS, XPULL, XPULLP | pull the gate into the bottom plate at turn-off, through a cascode with its gate at vdd |
+| XTIE, XWELL | tie the well to the input while on, to the bottom plate while off |
+| XOFF, XKICK, XHOLD, XCC, XPULLC | drive and steady the control node of XBST |
+
+The gate is pulled into the bottom plate rather than into vss, so it never falls more than vdd
+below the top plate. The switch is off 0.13 to 0.40 ns after p1 falls and before p2 closes the flip
+switch at every corner, and its gate starts to fall only after p1a has opened the bottom plates, so
+the advance still sets the sampling instant. The boost capacitor's top plate is the boosted node
+because the bottom plate carries the MIM's substrate parasitic, which on the boosted node would
+lower the boost and tie it to the input.
+
+Two of our budgets for this leaf are not met. Every device should see at most 1.98 V across any two
+of its terminals at ff, and it sees 2.05 to 2.12 V: the clock pins overshoot the rails now that
+they drive a few femtofarads, and at turn-on the gate rises to the input plus the boost while the
+plate still holds the last held value. The model does not follow this mode's THD, because what is
+left once the switch is linear comes from the bottom-plate switch's turn-off and the hold, for
+which the model has no term. doc/failures.md and signoff/pending give both.
+
 The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is 3/17 of vdd
 (0.32 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
 the higher level. The output short is a minimum lvt TG. The CMFB switches are lvt TGs of 4/16 um
