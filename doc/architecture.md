@@ -129,9 +129,9 @@ because the bottom plate carries the MIM's substrate parasitic, which on the boo
 lower the boost and tie it to the input.
 
 Two of our budgets for this leaf are not met. Every device should see at most 1.98 V across any two
-of its terminals at ff, and it sees 2.05 to 2.12 V: the clock pins overshoot the rails now that
-they drive a few femtofarads, and at turn-on the gate rises to the input plus the boost while the
-plate still holds the last held value. The model does not follow this mode's THD, because what is
+of its terminals at ff, and over the record it sees 2.05 V at ff_cold and 2.08 V at ff_hot
+(schematic leaf): p1 and p1b overshoot the rails now that they drive a few femtofarads, and the gate
+and the bottom plate differ by a little more than vdd at turn-off. The model does not follow this mode's THD, because what is
 left once the switch is linear comes from the bottom-plate switch's turn-off and the hold, for
 which the model has no term. doc/failures.md and signoff/pending give both.
 
