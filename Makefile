@@ -51,7 +51,7 @@ review:
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn leaves, each from its own script in layout/, which sources the shared helpers
-LEAVES := sh_core sh_input
+LEAVES := sh_core sh_input sh_input_boot
 
 layout: $(LEAVES:%=build/gds/%.gds)
 

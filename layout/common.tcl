@@ -155,9 +155,10 @@ proc tap {kind x y0 y1} {
 # One row of MOS units of equal finger width, each unit {device group fingers},
 # from x rightwards. The units sit side by side between taps. Sources and
 # drains go to metal2 straps over the diffusion, gates to straps in channels
-# above and below, and the taps to a body strap at the bottom.
+# above and below (or on the sides listed), and the taps to a body strap at
+# the bottom.
 set rowgap 1.5
-proc row {units body ybase {xstart 1.0}} {
+proc row {units body ybase {xstart 1.0} {sides {top bottom}}} {
     global size conn rows parts
     set wf ""
     foreach u $units {
@@ -178,6 +179,10 @@ proc row {units body ybase {xstart 1.0}} {
     set ng [llength $gatenets]
     set chan [expr {0.3 + 0.8 * $ng}]
     set bchan [expr {$chan + 0.8}]
+    set above [expr {"top" in $sides}]
+    set below [expr {"bottom" in $sides}]
+    set lift [expr {$below ? $bchan + 2.0 : 1.5}]
+    set contacts [list topc $above botc $below]
 
     # Units wider than the tap reach are split into pieces of near equal
     # fingers, and a tap column goes in wherever the diffusion since the last
@@ -206,8 +211,8 @@ proc row {units body ybase {xstart 1.0}} {
         # instance names count through the cell, so a device may span several rows
         set name ${dev}_$parts
         incr parts
-        set g [place $model $name $x [expr {$ybase + $bchan + 2.0}] \
-            [list w $wf l $l nf $fingers guard 0 topc 1 botc 1 full_metal 1]]
+        set g [place $model $name $x [expr {$ybase + $lift}] \
+            [list w $wf l $l nf $fingers guard 0 {*}$contacts full_metal 1]]
         lassign [extent [dict get $g $diff]] ux0 - ux1 -
         if {$lasttap eq ""} {
             set lasttap [expr {$ux0 - 0.7}]
@@ -218,8 +223,8 @@ proc row {units body ybase {xstart 1.0}} {
             set shift [expr {$tapx + 0.7 - $ux0}]
             select cell $name
             delete
-            set g [place $model $name [expr {$x + $shift}] [expr {$ybase + $bchan + 2.0}] \
-                [list w $wf l $l nf $fingers guard 0 topc 1 botc 1 full_metal 1]]
+            set g [place $model $name [expr {$x + $shift}] [expr {$ybase + $lift}] \
+                [list w $wf l $l nf $fingers guard 0 {*}$contacts full_metal 1]]
             lassign [extent [dict get $g $diff]] ux0 - ux1 -
             lappend taps $tapx
             set lasttap $tapx
@@ -272,8 +277,8 @@ proc row {units body ybase {xstart 1.0}} {
     foreach gn $gatenets {
         set yu [expr {$ytop + 0.5 + 0.8 * $k}]
         set yl [expr {$ybot - 0.5 - 0.8 * $k}]
-        strap $gn $xl $yu $xr [expr {$yu + 0.5}]
-        strap $gn $xl [expr {$yl - 0.5}] $xr $yl
+        if {$above} { strap $gn $xl $yu $xr [expr {$yu + 0.5}] }
+        if {$below} { strap $gn $xl [expr {$yl - 0.5}] $xr $yl }
         dict set gy $gn [list [expr {$yu + 0.25}] [expr {$yl - 0.25}]]
         incr k
     }
@@ -287,9 +292,11 @@ proc row {units body ybase {xstart 1.0}} {
         foreach r $pads {
             if {[lindex $r 1] > $yd1} { lappend top $r } else { lappend bot $r }
         }
-        foreach side {top bot} ych [list $yu $yl] {
+        foreach side {top bot} ych [list $yu $yl] open [list $above $below] {
             set list [set $side]
             if {![llength $list]} continue
+            # the generator alternates the contacts of short multi-finger gates
+            if {!$open} { error "gate contacts on a side with no channel: $units" }
             lassign [extent $list] px0 py0 px1 py1
             rect metal1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
             set mid [lindex [lsort -real -index 0 $list] [expr {[llength $list] / 2}]]
@@ -304,7 +311,7 @@ proc row {units body ybase {xstart 1.0}} {
     }
 
     # taps and body strap below the lower gate channel
-    set yb [expr {$ybot - 0.5 - 0.8 * $ng - 0.3}]
+    set yb [expr {$below ? $ybot - 0.5 - 0.8 * $ng - 0.3 : $ybot - 0.3}]
     strap $body $xl [expr {$yb - 0.5}] $xr $yb
     foreach tx $taps {
         tap $kind $tx $yd0 $yd1
@@ -312,7 +319,7 @@ proc row {units body ybase {xstart 1.0}} {
         via via1 $tx [expr {$yb - 0.25}]
     }
 
-    set ytopall [expr {$ytop + 0.5 + 0.8 * $ng + 0.3}]
+    set ytopall [expr {$above ? $ytop + 0.5 + 0.8 * $ng + 0.3 : $ytop + 0.3}]
     set ybotall [expr {$yb - 0.8}]
     if {$kind eq "p"} {
         rect nwell [expr {$xl - 0.2}] [expr {$yd0 - 1.0}] [expr {$xr + 0.2}] [expr {$yd1 + 1.0}]
@@ -441,6 +448,15 @@ proc line {net layer y x1 h} {
     } else {
         via via3 $tx $y 0.32 [expr {$h - 0.12}]
     }
+}
+
+# One more track at x, away from the bus, for a net that only joins rows next
+# to it. Call it after bus.
+proc track_at {net x {w 0.5}} {
+    global track span busnets
+    set track($net) [list [grid $x] $w]
+    set span($net) {}
+    lappend busnets $net
 }
 
 # Tracks over the span of their own connections, labelled at the top. The

@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-LEAVES = ("sh_core", "sh_input")
+LEAVES = ("sh_core", "sh_input", "sh_input_boot")
 LIMIT = 300_000
 
 
