@@ -1,4 +1,4 @@
-* boot_leaf: bootstrapped input switch alone, boost, on-resistance and input capacitance over the input range
+* boot_leaf: bootstrapped input switch alone, boost, on-resistance and input capacitance over the input range, hold leakage
 
 * Input levels run from vdd/2 - 0.35 to vdd/2 + 0.35 V. A level holds for one period and
 * changes in mid-hold, so every track phase sees a constant input.
@@ -45,8 +45,17 @@ vcinn crampn cinn 0
 vcann crampn cinan 0
 xcin cinp cinn cinap cinan p1 p1b vdd vss sh_input_boot
 
+* Hold leakage: each plate samples one end of the range and holds it on its 2.47 pF while its
+* input sits at the other end, ap at vdd/2 + 0.3 V against inp at vdd/2 - 0.3 V and an the other
+* way round. The inputs step 0.4 ns after p1 has fallen and step back as it rises.
+vlkp lkinp 0 pulse({vdd/2 + 0.3} {vdd/2 - 0.3} 35.5n 100p 100p 24.3n 50n)
+vlkn lkinn 0 pulse({vdd/2 - 0.3} {vdd/2 + 0.3} 35.5n 100p 100p 24.3n 50n)
+clkp lkap 0 2.47p
+clkn lkan 0 2.47p
+xleak lkinp lkinn lkap lkan p1 p1b vdd vss sh_input_boot
+
 .control
-save v(inp) v(inn) v(xboost.xp.gate) v(xboost.xn.gate) v(p1) i(vrp) i(vrn) i(vcip)
+save v(inp) v(inn) v(xboost.xp.gate) v(xboost.xn.gate) v(p1) i(vrp) i(vrn) i(vcip) v(lkap) v(lkan)
 tran 10p 800n
 
 * least boost while on, from 3 ns after each rise of p1 to 0.2 ns before its fall
@@ -90,5 +99,16 @@ if cindown > cinup
   let cinchange = cindown
 end
 echo "c_in_change_ff = $&cinchange"
+
+* change of each held plate over the second hold, from 1 ns after p1 falls to 1 ns before it rises
+meas tran leakp0 find v(lkap) at=86.1n
+meas tran leakp1 find v(lkap) at=109n
+meas tran leakn0 find v(lkan) at=86.1n
+meas tran leakn1 find v(lkan) at=109n
+let leak = abs(leakp1 - leakp0)*1000
+if abs(leakn1 - leakn0)*1000 > leak
+  let leak = abs(leakn1 - leakn0)*1000
+end
+echo "hold_leak_mv = $&leak"
 .endc
 .end
