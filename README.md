@@ -121,7 +121,7 @@ commit 527a9fc on an otherwise idle machine, gave every figure of ci7 unchanged 
 143.6 CPU-minutes. On 2 cores that CPU time gives about 72 minutes.
 
 `.ci/run` installs the Python packages and calls `make check`. `make layout` draws the leaves
-sh_core and sh_input into build/gds/CELL.gds with Magic, `make extract` extracts each with its
+sh_core, sh_input and sh_input_boot into build/gds/CELL.gds with Magic, `make extract` extracts each with its
 fingers merged into build/extracted/CELL.spice, which every whole-circuit bench simulates, and
 `make layout-png` redraws doc/CELL_layout.png. `make run` and `make check` build the layouts and
 their extractions first. `make review` repeats the review runs (switch conductance at ss_cold, OTA gain over the
@@ -157,7 +157,7 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 | ip/ | one SPICE file a block; kraal_hold.spice wires the leaves |
 | benches/ | ngspice testbenches, one a figure, and the next-stage load |
 | kraalhold/ | the Python model and its bench, the THD, loop-gain and noise-split measurements, the shared ngspice runner and the finger merge of the extraction, with their tests in tests/ |
-| layout/ | the Magic scripts that draw sh_core and sh_input from shared helpers and extract them (`make layout extract`, see doc/layout.md) |
+| layout/ | the Magic scripts that draw sh_core, sh_input and sh_input_boot from shared helpers and extract them (`make layout extract`, see doc/layout.md) |
 | scripts/ | the scripts that render the layout pictures (`make layout-png`) and the datasheet's curves (`make datasheet`) |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
