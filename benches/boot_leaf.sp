@@ -100,10 +100,13 @@ if cindown > cinup
 end
 echo "c_in_change_ff = $&cinchange"
 
-* change of each held plate over the second hold, from 1 ns after p1 falls to 1 ns before it rises
-meas tran leakp0 find v(lkap) at=86.1n
+* Change of each held plate over the second hold, from 3 ns after p1 falls to 1 ns before it
+* rises. Over the first 2 ns the isolated p-well is still being pulled down through XWELL and
+* couples into the plate, by 1.7 to 3.0 mV on the extraction, which is settling and not leakage;
+* in the whole circuit the flip switch drives the plate by then.
+meas tran leakp0 find v(lkap) at=88.1n
 meas tran leakp1 find v(lkap) at=109n
-meas tran leakn0 find v(lkan) at=86.1n
+meas tran leakn0 find v(lkan) at=88.1n
 meas tran leakn1 find v(lkan) at=109n
 let leak = abs(leakp1 - leakp0)*1000
 if abs(leakn1 - leakn0)*1000 > leak

@@ -465,3 +465,49 @@ there with and without the junction. Fix: none in the benches yet, which keep th
 integration as the transmission-gate mode's do; the figures at ff_cold and ff_hot in this mode are
 therefore pessimistic by several dB. Run: scratch THD decks at ss_cold and ff_cold, every time point
 of inp over 1.0 to 1.5 us.
+
+## The model's THD in the bootstrapped mode
+
+Symptom: with the bootstrapped leaf the model's THD lies 7 to 20 dB below the transistors' own
+record at four corners (tt -97.5 against -85.8 dBc, ss_cold -95.5 against -75.5, ff_cold -108.9
+against -91.0, ff_hot -94.2 against -87.2) and 2.02 dB apart at ss_hot, on the drawn leaves. Cause:
+once the input switch is flat, what is left is not the switch. The split of the THD record at
+ss_cold (review bench thd_split) puts 92 % of the held third harmonic in the step from the plates to
+the charge on Cs at the p1a fall (-76.5 dBc) and 33 % in the hold (-84.9 dBc), while the source
+loading and the switch give -93.5 and -99.1 dBc. The model has the switch and both loading terms,
+and for the bottom-plate switch a constant resistance. Attempts, none kept: (1) the flip switches
+added to the switch sweep, so that the plate's capacitance table holds their off junctions: the
+plate capacitance moves by 7 fF over the range and the model's THD at ss_cold by 0.004 dB; (2) the
+bottom-plate switch's resistance against its own voltage, from a differential sweep of both summing
+nodes (278 ohm at 1 mV, 262 to 281 ohm at +-40 mV at ss_cold), solved in the model's tracking
+integral: -94.0 against -95.5 dBc, so the bottom plate's tracking is not it either. What the split
+points at is the p1a edge itself, the charge that the summing nodes take while the bottom-plate
+switch turns off, for which the model has no term. The row model_thd of this mode stays in
+signoff/pending. Run: model bench of signoff/kraal_hold_boot.toml at ss_cold with the leaf's
+schematic, both attempts on its parameter file; the figures above from the model bench at the five
+corners and thd_split at ss_cold on the drawn leaves (a signoff run of that configuration on commit
+b290e62, the same as in CI run ci10).
+
+## Hold-leak window on the well's settling
+
+Symptom: the leaf row hold_leak (a held plate's change over one hold with its input at the other
+end of the range) read 1.7 to 3.0 mV at tt, ss_cold and ss_hot on the extracted sh_input_boot
+against 0.3 mV, and 0.02 to 0.56 mV on its schematic. Cause: the window began 1 ns after p1 fell,
+while the isolated p-well (93 fF on the extraction) was still being pulled down through the 1 um
+XWELL, whose gate waits for the clamp inverter, and its fall coupled into the floating plate. That
+is settling, not leakage; in the whole circuit the flip switch drives the plate by then. Fix: the
+window begins 3 ns after p1 falls. The row is then met at every corner on the extraction, and the
+planted fault (every well device's body on the input) is caught at tt, ss_hot and ff_hot. Run:
+signoff run of signoff/sh_input_boot.toml on commit 05e76b0, then on the window's change.
+
+## Boost below 0.94 vdd on the extracted leaf at ff
+
+Symptom: the least boost over the range is 0.9376 and 0.9335 of vdd at ff_cold and ff_hot on the
+extracted sh_input_boot, against 0.9546 and 0.9506 on its schematic. Cause: the gate's wiring costs
+about 1.0 point and the cascode node's 0.6 point at ff_hot, where the schematic leaves 1.1 points.
+The boost capacitor is 62 to 75 times the gate and top-plate wiring, so the rule of 20 times holds.
+Attempts: the gate and the cascode node on the shared bus (0.9125 at ff_hot); tracks of their own
+beside each side's rows (0.9335, kept); a 30 x 40 um boost capacitor, which the kit's generator drew
+at 30 x 30 um, so LVS refused it. Two capacitor units a side are the next step, not done. The row
+stays in signoff/pending. Run: signoff run of signoff/sh_input_boot.toml on commit 05e76b0 and on a
+trial copy with the larger capacitor.
