@@ -10,7 +10,9 @@ measurements on the first cut, the drawn core, the model, the planted faults and
 plan's blocks while moving its budgets, which the plan allows. P1 to P4 came from a review of the
 plan's steps beyond the specification (the bootstrapped mode, the MDAC stage, the core drawn
 again), by a reviewer who had the specification, the plan and the netlists as built. M3 and M4 were
-measured on the built design and entered in the plan's review. Each row names the test or run that
+measured on the built design and entered in the plan's review. B1 to B8 came from building the
+input leaves and the bootstrapped mode, which the plan's section beyond the specification and its
+review (P2, P4) had laid out, so no new architecture review was held for them. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
 
@@ -362,3 +364,78 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
        passing both outputs alike.
      - func's cm_drift_mv; THD decks with every node recorded at tt and ff_hot, extracted and
        schematic (doc/failures.md, "The model's THD against the transistors")
+   * - B1
+     - THD at ss_cold keeps 2.9 dB under its limit in the transmission-gate mode (-58.92 dBc), and
+       both of its causes are the input TG: R_on(v) of 17.6 to 34.4 ohm in series with Cs, and
+       0.43 to 1.30 pF of capacitance on the input charged through the 50 ohm source.
+     - thinnest margin of the specification's rows
+     - The input switches became a leaf of their own (sh_input, drawn, 16 devices), and a second
+       mode, kraal_hold_boot, has sh_input_boot in its place: one bootstrapped lvt NMOS a side in
+       an isolated p-well tied to the input while on, 22.4 to 22.6 ohm over the range at ss_cold
+       and 156.5 to 157.1 fF on the input pin (0.57 to 0.86 pF for the TG), on the extraction. THD of that mode on the drawn leaves is
+       -75.5 dBc at worst (ss_cold), against our -66 dBc row and -72 dBc aim. The
+       transmission-gate mode keeps every row of the specification.
+     - kraal_hold_boot's thd row at every corner (CI run ci10); sh_input's input_ron row
+   * - B2
+     - With the switch flat, what is left of the THD at ss_cold is the summing nodes at the p1a
+       fall and the hold: the split of the record puts 92 % of the held third harmonic in the step
+       from the plates to the charge on Cs (-76.5 dBc) and 33 % in the hold (-84.9 dBc). The model
+       has no term for it, so it lies 7 to 20 dB under the transistors at four corners.
+     - our row model_thd of the bootstrapped mode missed at every corner
+     - None yet. Two attempts recorded (doc/failures.md, "The model's THD in the bootstrapped
+       mode"): the flip switches' junctions in the plate's table, and the bottom-plate switch's
+       resistance against its own voltage. The same term is the likeliest part of the
+       transmission-gate mode's gap at tt (N15).
+     - thd_split of both configurations at ss_cold, ss_hot and ff_cold (make review); model_thd
+       (signoff/pending)
+   * - B3
+     - A bootstrapped leaf conducts only with its capacitor charged, which no operating point
+       gives, so the model bench's DC and AC switch sweep cannot measure it.
+     - blocks the model's coverage of the mode
+     - The model bench sweeps such a leaf in a clocked transient, a level a period: R_on from
+       1 mV across each switch late in the track half, the capacitances from a small ramp of pins
+       and plates with nothing across the switches. On the transmission gate at tt it gives R_on
+       within 0.1 % of the DC sweep.
+     - model bench of signoff/kraal_hold_boot.toml at every corner
+   * - B4
+     - The plan's budget of at most 1.98 V across any two terminals of the bootstrapped leaf's
+       devices at ff: p1 and p1b overshoot the rails now that they drive a few femtofarads, and
+       the leaf's control node is kicked past them.
+     - our row stress missed (2.05 V at ff_cold, 2.08 V at ff_hot)
+     - Three attempts inside the leaf recorded (doc/failures.md); the rest needs the clock
+       drivers that both modes share slowed or clamped for the lighter load. Not done.
+     - stress bench of signoff/kraal_hold_boot.toml, gear integration, over the record
+       (signoff/pending)
+   * - B5
+     - Charge sharing at turn-on (P4): the boost must stay at least 0.94 vdd.
+     - minor
+     - Boost capacitor 30 x 30 um, 62 to 75 times the gate and top-plate wiring. The boost is
+       0.945 to 0.946 at tt, ss_cold and ss_hot on the extraction but 0.938 and 0.934 at ff_cold
+       and ff_hot, where the gate and cascode wiring take 1.6 points. A larger capacitor needs two
+       units a side, because the kit's generator draws at most 30 um a side.
+     - boost row of signoff/sh_input_boot.toml (signoff/pending)
+   * - B6
+     - The slip of the bootstrapped leaf (P2): the switch's body left on the input while off,
+       which forward-biases a junction to the held plate in the hold.
+     - would hide a hold-phase leak
+     - Planted fault boot_body_on_input (every well device's body on the input, schematic and
+       layout alike), caught by the leaf's short bench: hold_leak rises from at most 0.02 mV to
+       about 120 mV at ss_hot and ff_hot and 6.6 mV at tt. The window of that row starts 3 ns
+       after p1 falls, past the isolated p-well's settling (doc/failures.md).
+     - [[fault]] of signoff/sh_input_boot.toml
+   * - B7
+     - The switch must be off before p2 closes the flip switch, and its gate must not fall before
+       p1a has opened the bottom plate.
+     - would let the source drive the output, or move the sampling instant
+     - The gate is pulled into the bottom plate through a cascode; it is off 0.13 to 0.40 ns
+       after p1 falls, at least 124 ps before p2 (ff_hot), and starts to fall at least 0.33 ns
+       after p1a.
+     - scratch whole-circuit decks at the five corners on the leaf's schematic; func and the
+       thd row of the bootstrapped mode on the drawn leaves
+   * - B8
+     - ngspice's trapezoidal rule rings on the lightly loaded clock pins of the bootstrapped mode,
+       which gave the input +-50 uV steps and a false floor near -90 dBc at ff_cold.
+     - pessimistic THD at the fast corners of that mode
+     - The stress bench integrates with gear. The THD record keeps the default, as in the
+       transmission-gate mode, so the fast corners' THD of this mode reads several dB high.
+     - doc/failures.md, "False third harmonic from trapezoidal ringing on the clock pins"

@@ -104,8 +104,9 @@ devices whose own junctions stay reverse biased.
 
 The second input mode, kraal_hold_boot, has sh_input_boot in place of the TG pair. Each side is one
 lvt NMOS (32/0.15 um, 8 fingers) whose gate is held at the input plus a boost voltage while p1 is
-high, so its on-resistance no longer moves with the level (about 22 ohm at ss_cold, flat within
-0.1 ohm) and it puts only about 30 fF on the input pin, against 0.43 to 1.30 pF for the TG. The
+high, so its on-resistance no longer moves with the level (22.4 to 22.6 ohm at ss_cold on the
+extraction) and the capacitance on the input pin hardly does (156.5 to 157.1 fF at ss_cold, most of
+it wiring; 28 fF on the schematic), against 0.57 to 0.86 pF for the TG leaf (CI run ci10). The
 switch sits in an isolated p-well over deep n-well. The well is tied to the input while the switch
 is on and to the boost capacitor's bottom plate, which is then at vss, while it is off, so no
 junction between the well and the held plate is forward biased in the hold.
@@ -128,10 +129,12 @@ the advance still sets the sampling instant. The boost capacitor's top plate is 
 because the bottom plate carries the MIM's substrate parasitic, which on the boosted node would
 lower the boost and tie it to the input.
 
-Two of our budgets for this leaf are not met. Every device should see at most 1.98 V across any two
-of its terminals at ff, and over the record it sees 2.05 V at ff_cold and 2.08 V at ff_hot
-(schematic leaf): p1 and p1b overshoot the rails now that they drive a few femtofarads, and the gate
-and the bottom plate differ by a little more than vdd at turn-off. The model does not follow this mode's THD, because what is
+Three of our budgets for this leaf are not met. Every device should see at most 1.98 V across any two
+of its terminals at ff, and over the record it sees 2.05 V at ff_cold and 2.08 V at ff_hot on the
+drawn leaf (CI run ci10): p1 and p1b overshoot the rails now that they drive a few femtofarads, and
+the leaf's control node is kicked past them by the same edges. The boost should stay at least
+0.94 vdd, and the drawn leaf gives 0.938 and 0.934 at ff_cold and ff_hot, where the gate's and the
+cascode node's wiring cost 1.6 points. The model does not follow this mode's THD, because what is
 left once the switch is linear comes from the bottom-plate switch's turn-off and the hold, for
 which the model has no term. doc/failures.md and signoff/pending give both.
 

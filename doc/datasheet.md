@@ -14,21 +14,25 @@ common-mode feedback, bias, references and the non-overlapping clock generator.
            ibias ──► sh_bias  ──► vbp vbpc vbnc vbn vbcm ──► OTA, CMFB
              vdd ──► sh_vcm   ──► vcmo (output CM), vcmx (summing-node level)
 
-   ┌───────────────────────────── sh_core ──────────────────────────────────────┐
-   │ inp ─[TGw p1]─ ap ─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                             │
-   │ inn ─[TGw p1]─ an ─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                             │
-   │                                └─► folded-cascode OTA ─► outp, outn         │
-   │                                    SC CMFB (p1, p2) ◄─ vcmo, vbcm           │
-   └─────────┬───────────────────────────────────────────────────────┬──────────┘
+   ┌ sh_input (drawn) ┐ ┌──────────────────── sh_core (drawn) ──────────────────────┐
+   │ inp ─[TGw p1]─ ap ─┼─┤├ Cs ─ xp ─┬─[TG p1a]─ vcmx                              │
+   │ inn ─[TGw p1]─ an ─┼─┤├ Cs ─ xn ─┼─[TG p1a]─ vcmx                              │
+   └──────────────────┘ │            └─► folded-cascode OTA ─► outp, outn           │
+     or sh_input_boot:  │                SC CMFB (p1, p2) ◄─ vcmo, vbcm             │
+     bootstrapped NMOS  └───────┬───────────────────────────────────────┬───────────┘
    sh_flip:  ap ─[TGw p2]─ outp    an ─[TGw p2]─ outn    outp ─[TGw p1]─ outn
              TGw: lvt transmission gate whose wells follow the driven terminal only while on
 ```
 
-`signoff run` ends with SIGNOFF OPEN on signoff/kraal_hold.toml and SIGNOFF PASS on
-signoff/sh_core.toml (run ci7 below). Every binding row of the specification is met at every corner, and
-so are our own common-mode rows. The stretch row sfdr_model, which gates nothing, is missed at
-ss_cold. Our own row model_thd, the model's THD against the transistors', is missed at tt, ff_cold
-and ff_hot and stands in signoff/pending, and so do our own power and settling budgets (see
+The input switches are a leaf of their own, and the IP comes in two modes that differ only in that
+leaf: kraal_hold with sh_input (one lvt TG a side) and kraal_hold_boot with sh_input_boot (one
+bootstrapped NMOS a side). `signoff run` ends with SIGNOFF OPEN on signoff/kraal_hold.toml,
+signoff/kraal_hold_boot.toml and signoff/sh_input_boot.toml, and SIGNOFF PASS on
+signoff/sh_core.toml and signoff/sh_input.toml (run ci10 below). Every binding row of the
+specification is met at every corner in the transmission-gate mode, and so are our own common-mode
+rows. The stretch row sfdr_model, which gates nothing, is missed at ss_cold in that mode and met in
+the other. Open in signoff/pending: our row model_thd in both modes, and in the bootstrapped mode
+our stress row and the leaf's boost row at ff, with our own power and settling budgets (see
 Results). Only SIGNOFF PASS is signed off.
 
 ## Pins
@@ -74,147 +78,133 @@ The rows are judged at five corners:
 
 ## Results
 
-The figures below come from run ci7, `.ci/run` with an empty HOME on a clean clone of commit
-73a85b8, which builds the layout and its extraction and then runs `signoff run` on each
-configuration. In that run sh_core is the extraction of its drawn layout with wiring capacitance,
-and sh_flip, sh_clkgen, sh_bias and sh_vcm, which have no layout, are their schematics, so the
-Source of every row but the model's is the extracted core. signoff's own table words these rows as
-"met on the schematic" and its values.csv names the netlist "schematic", although every deck of the
-run holds sh_core as the project's extraction (each run folder's cells.spice heads its subcircuit
-"sh_core, extracted by the project"); signoff/pending keeps the wording as a tool item. A limit is
-the specification's unless the row is marked as the project's.
+The figures below come from run ci10, `.ci/run` with an empty HOME on a clean clone of commit
+474abf2, which builds the layouts and their extractions and then runs `signoff run` on each
+configuration. In that run sh_core and the mode's input leaf are the extractions of their drawn
+layouts with wiring capacitance, and sh_flip, sh_clkgen, sh_bias and sh_vcm, which have no layout,
+are their schematics. signoff's own table words these rows as "met on the schematic" and its
+values.csv names the netlist "schematic", although every deck of the run holds the drawn leaves as
+the project's extractions (each run folder's cells.spice heads them "extracted by the project");
+signoff/pending keeps the wording as a tool item. A limit is the specification's unless the row is
+marked as the project's. The README has both modes side by side.
 
-| Row | Limit | Worst figure | Corner | Run |
-|---|---|---|---|---|
-| function_tt, held-value error over a full-scale staircase, tt only | at most 6 mV | 0.754 mV | tt | ci7 |
-| function, the same at every corner | at most 6 mV | 1.042 mV | ff_hot | ci7 |
-| thd, 9.0625 MHz full scale at 20 MS/s, 64 coherent held samples | at most -56 dBc | -58.92 dBc | ss_cold | ci7 |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0154 % | ss_hot | ci7 |
-| phase_margin, hold-phase differential loop | at least 60 deg | 81.1 deg | ff_cold | ci7 |
-| cm_phase_margin, worst of sampling and hold | at least 45 deg | 79.2 deg | ss_cold | ci7 |
-| offset, input-referred sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.37 mV | ff_cold | ci7 |
-| power, bias reference included, tt only | at most 4 mW | 3.60 mW | tt | ci7 |
-| noise, differential output rms, an estimate | at most 150 uV | 116.7 uV | ff_hot | ci7 |
-| startup, supply ramp to the first good held sample | at most 5 us | 0.325 us | ss_cold | ci7 |
-| model_gain_error, hold-phase gain error of the model against the transistors | at most 0.05 pp | 0.0288 pp | ss_cold | ci7 |
-| sfdr_model (stretch), 9.0625 MHz at 20 MS/s, on the model | at least 66 dBc | 59.94 dBc, missed | ss_cold | ci7 |
-| hold_isolation (project row), input stepped from +FS to -FS during the hold, ff_hot only | at most 0.3 mV | 0.046 mV | ff_hot | ci7 |
-| cm_settle_op (project row), held samples from the operating point until the output common mode stays within 2 mV | at most 12 | 9 | ss_hot, ff_hot | ci7 |
-| cm_settle_ramp (project row), the same after the 1 us supply ramp | at most 20 | 7 | ss_cold | ci7 |
-| startup_rail (project row), held samples after the ramp with an output within 0.1 V of a rail | 0 | 0 | every corner | ci7 |
-| cm_share (project row), largest share of the common-mode error left after one period | at most 0.5 | 0.444 | ss_hot | ci7 |
-| model_thd (project row), the model's THD against the transistors' own 64-sample record | at most 2 dB | 8.57 dB, missed (pending) | ff_cold | ci7 |
-
-Every row at every corner, run ci7:
+### Transmission-gate mode
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | mV | 0.7542 |  |  |  |  |
-| function | mV | 0.7542 | 0.7170 | 0.9125 | 0.7734 | 1.0415 |
-| thd | dBc | -77.21 | -58.92 | -70.64 | -87.56 | -86.45 |
-| settling | % | 0.00981 | 0.00546 | 0.0154 | 0.00874 | 0.0147 |
-| phase_margin | deg | 81.84 | 81.16 | 82.39 | 81.10 | 81.93 |
-| cm_phase_margin | deg | 84.18 | 79.18 | 83.63 | 84.40 | 84.96 |
-| offset | mV | 1.313 | 1.281 | 1.268 | 1.370 | 1.345 |
-| power | mW | 3.596 |  |  |  |  |
-| noise | uV | 97.19 | 85.05 | 107.5 | 89.20 | 116.7 |
-| startup | us | 0.225 | 0.325 | 0.275 | 0.225 | 0.225 |
-| model_gain_error | pp | 0.0226 | 0.0288 | 0.00464 | 0.0267 | 0.0216 |
-| sfdr_model | dBc | 80.82 | 59.94 | 71.59 | 97.33 | 92.75 |
-| hold_isolation | mV |  |  |  |  | 0.0461 |
-| cm_settle_op | samples | 8 | 5 | 9 | 8 | 9 |
-| cm_settle_ramp | samples | 5 | 7 | 6 | 5 | 5 |
-| startup_rail | samples | 0 | 0 | 0 | 0 | 0 |
-| cm_share |  | 0.3994 | 0.0964 | 0.4445 | 0.3722 | 0.3891 |
-| model_thd | dB | 3.449 | 0.841 | 0.915 | 8.575 | 6.069 |
+| function_tt | mV | 0.6681 |  |  |  |  |
+| function | mV | 0.6681 | 0.5664 | 0.7981 | 0.7003 | 1.069 |
+| thd | dBc | -77.88 | -59.06 | -70.95 | -88.63 | -87.39 |
+| settling | % | 0.00714 | 0.00295 | 0.01136 | 0.00676 | 0.01129 |
+| phase_margin | deg | 81.80 | 81.18 | 82.38 | 81.03 | 81.86 |
+| cm_phase_margin | deg | 84.18 | 79.29 | 83.64 | 84.41 | 84.97 |
+| offset | mV | 1.380 | 1.338 | 1.333 | 1.437 | 1.434 |
+| power | mW | 3.563 |  |  |  |  |
+| noise | uV | 97.58 | 85.44 | 108.0 | 89.55 | 117.2 |
+| startup | us | 0.225 | 0.275 | 0.275 | 0.225 | 0.225 |
+| model_gain_error | pp | 0.00644 | 0.00978 | 0.0158 | 0.0082 | 0.00483 |
+| sfdr_model (stretch) | dBc | 80.84 | 59.98 | 71.87 | 97.33 | 93.94 |
+| hold_isolation (ours) | mV |  |  |  |  | 0.0006 |
+| cm_settle_op (ours) | samples | 8 | 5 | 9 | 8 | 9 |
+| cm_settle_ramp (ours) | samples | 5 | 6 | 6 | 5 | 5 |
+| startup_rail (ours) | samples | 0 | 0 | 0 | 0 | 0 |
+| cm_share (ours) |  | 0.3998 | 0.1262 | 0.4424 | 0.3738 | 0.3905 |
+| model_thd (ours) | dB | 2.808 | 0.748 | 0.916 | 7.850 | 6.432 |
+| input_ron (ours, sh_input alone) | ohm | 16.90 | 34.58 | 27.60 | 10.66 | 13.97 |
+| function_drawn (ours, sh_core alone) | mV | 0.6766 | 0.5669 | 0.8069 | 0.7212 | 1.091 |
 
-The offset row asks for the schematic; the configuration simulates the extracted core. The noise
-figure is an estimate, because ngspice has no periodic noise analysis. The bench adds the output
-noise of a .noise run in the hold phase to the noise across the sampling capacitors from a .noise
-run in the sampling phase.
+The figures that the settle bench prints beside its row, run ci10: t_settle_ns 13.11, 16.08,
+18.05, 11.65 and 14.93 at tt, ss_cold, ss_hot, ff_cold and ff_hot. Our own settling budget, 0.1 %
+within 15 ns of the hold's start at ss_cold and ss_hot, stays missed, and our own power budget of
+3.3 mW at tt (3.56 mW); both stand in signoff/pending. The specification's settling row is met
+with a wide margin, because the half-period is 25 ns. With the input switches out of the core's
+layout its wiring fell from 7.1 to 5.4 pF, which took about 0.5 ns off t_settle at the slow
+corners, and the held value's change in the hold_isolation row from 0.046 to 0.0006 mV (run ci7
+against ci10).
 
-The figures that the settle and stab benches print beside their rows, run ci7:
+### Bootstrapped mode
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| t_settle_ns, hold start to within 0.1 % | 13.44 | 16.63 | 18.53 | 11.97 | 15.18 |
-| ugb_mhz, hold-phase loop | 75.54 | 82.29 | 59.71 | 94.51 | 67.44 |
-| cm_pm_sample_deg | 84.18 | 79.18 | 83.63 | 84.40 | 84.96 |
-| cm_pm_hold_deg | 93.79 | 115.3 | 94.48 | 93.12 | 93.40 |
+| Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function | mV | 0.6595 | 0.5329 | 0.7755 | 0.6569 | 1.052 |
+| thd (ours, at most -66 dBc) | dBc | -85.78 | -75.52 | -76.18 | -91.03 | -87.18 |
+| hold_isolation (ours) | mV |  |  |  |  | 0.0532 |
+| startup | us | 0.225 | 0.275 | 0.275 | 0.225 | 0.225 |
+| power | mW | 3.516 |  |  |  |  |
+| stress (ours, at most 1.98 V) | V |  |  |  | 2.047 | 2.077 |
+| model_thd (ours) | dB | 11.69 | 20.00 | 2.017 | 17.91 | 6.977 |
+| sfdr_model (stretch) | dBc | 97.51 | 95.57 | 78.24 | 109.0 | 94.22 |
+| boost (ours, sh_input_boot alone, at least 0.94) |  | 0.9447 | 0.9460 | 0.9450 | 0.9376 | 0.9335 |
+| hold_leak (ours, sh_input_boot alone, at most 0.3 mV) | mV | 0.011 | 0.0075 | 0.0179 | 0.008 | 0.016 |
 
-Our own settling budget, 0.1 % within 15 ns of the start of the hold at ss_cold and ss_hot, is
-missed on the extracted core at 16.63 and 18.53 ns, and our own power budget of 3.3 mW at tt at
-3.60 mW; both stand in signoff/pending. The specification's settling row is met with a wide margin,
-because the half-period is 25 ns. The common-mode loop's references of its own (commit f54d9de)
-changed these figures against CI run ci3: t_settle_ns rose by 1.0 ns at ss_cold and 1.9 ns at
-ss_hot, power by 0.18 mW, the noise at ff_hot from 114.2 to 116.7 uV, the offset at ff_cold from
-1.21 to 1.37 mV and the held value's change in the hold_isolation row from 0.011 to 0.046 mV, while
-the settling error at ff_hot fell from 0.0418 to 0.0147 % and cm_share from 0.75 to 0.44 at worst.
-The OTA's gain at the swing's low end at ss_hot, from the model bench's gain points, fell from 60.0
-to 58.3 dB, since the 2/0.5 um CMFB sinks lower the fold nodes' resistance; the plan's budget there
-is 60 dB. doc/failures.md gives the analysis of each budget, and doc/review_runs.md the loop's
-share after a small kick from a settled state (0.39 to 0.45 at the five corners, 0.75 to 1.00
-before).
+Settling, noise, offset and both phase margins belong to the core and its load, which the two
+modes share, and are judged in the transmission-gate mode, whose input switch puts the larger
+off-capacitance on ap. The THD row of this mode reads the model bench's own 64-sample record, which
+is the THD deck's record (the same source, clock, lead-in and reads). Its THD stays 9.5 dB under
+our -66 dBc row and 3.5 dB under the -72 dBc aim at the worst corner. The stress row is missed
+because the clock pins overshoot the rails and the leaf's control node follows them, and the boost
+at ff because of the gate's and the cascode node's wiring (doc/failures.md).
 
 ## Model
 
 kraalhold/model.py is the Python model of the sample-and-hold, numpy only. The model bench takes
-its parameters at each corner from block runs on the extracted core: the input switch's
+its parameters at each corner from block runs on the extracted leaves: the input switch's
 resistance over the input range and the bottom-plate switch's at vcmx, the capacitance on the
-input pins and on the plates over the input range at 1 MHz, the OTA's gain at vd = -0.6, 0 and
-+0.6 V in its hold-phase load, its gm and largest output current, the capacitances at the summing
-nodes and outputs at 1 MHz, and its input-referred noise from .noise. It compares the model's
-hold-phase gain error (the slope of held against input over a nine-level staircase, less one) with
-the same staircase on the whole circuit, and the model's THD with the whole circuit's own 64-sample
-record of a full-scale 9.0625 MHz input. All figures are from run ci7.
+input pins and on the plates over the input range, the OTA's gain at vd = -0.6, 0 and +0.6 V in
+its hold-phase load, its gm and largest output current, the capacitances at the summing nodes and
+outputs at 1 MHz, and its input-referred noise from .noise. The transmission-gate leaf is swept at
+DC and 1 MHz; the bootstrapped leaf, which conducts only once its capacitor is charged, in a
+clocked transient, a level a period. The bench compares the model's hold-phase gain error (the
+slope of held against input over a nine-level staircase, less one) with the same staircase on the
+whole circuit, and the model's THD with the whole circuit's own 64-sample record of a full-scale
+9.0625 MHz input. All figures are from run ci10.
 
-| Corner | Gain error, model | Gain error, transistors | Difference (row: at most 0.05 pp) | THD, model | THD, transistors | Difference (row: at most 2 dB) | A0 at vd = 0 | A0 at vd = -0.6 V | beta |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.058 pp | -0.081 pp | 0.023 pp | -80.66 dBc | -77.21 dBc | 3.45 dB | 67.4 dB | 65.9 dB | 0.726 |
-| ss_cold | -0.048 pp | -0.076 pp | 0.029 pp | -59.76 dBc | -58.92 dBc | 0.84 dB | 68.9 dB | 67.1 dB | 0.744 |
-| ss_hot | -0.118 pp | -0.113 pp | 0.005 pp | -71.55 dBc | -70.64 dBc | 0.92 dB | 65.0 dB | 58.3 dB | 0.756 |
-| ff_cold | -0.050 pp | -0.077 pp | 0.027 pp | -96.49 dBc | -87.91 dBc | 8.57 dB | 68.0 dB | 67.3 dB | 0.693 |
-| ff_hot | -0.116 pp | -0.137 pp | 0.022 pp | -92.52 dBc | -86.46 dBc | 6.07 dB | 62.1 dB | 60.7 dB | 0.706 |
+| Mode, corner | Gain error, model | Gain error, transistors | Difference (at most 0.05 pp) | THD, model | THD, transistors | Difference (at most 2 dB) | A0 at vd = 0 | A0 at vd = -0.6 V | beta | R_on over the range |
+|---|---|---|---|---|---|---|---|---|---|---|
+| TG, tt | -0.054 pp | -0.060 pp | 0.0064 pp | -80.68 dBc | -77.88 dBc | 2.81 dB | 67.5 dB | 66.1 dB | 0.728 | 14.5 to 16.9 ohm |
+| TG, ss_cold | -0.044 pp | -0.054 pp | 0.0098 pp | -59.80 dBc | -59.06 dBc | 0.75 dB | 68.9 dB | 67.3 dB | 0.746 | 17.6 to 34.6 ohm |
+| TG, ss_hot | -0.109 pp | -0.093 pp | 0.0158 pp | -71.86 dBc | -70.95 dBc | 0.92 dB | 65.1 dB | 59.0 dB | 0.758 | 20.6 to 27.6 ohm |
+| TG, ff_cold | -0.046 pp | -0.055 pp | 0.0082 pp | -96.50 dBc | -88.65 dBc | 7.85 dB | 68.1 dB | 67.5 dB | 0.695 | 10.0 to 10.7 ohm |
+| TG, ff_hot | -0.109 pp | -0.113 pp | 0.0048 pp | -93.87 dBc | -87.43 dBc | 6.43 dB | 62.2 dB | 61.0 dB | 0.708 | 12.7 to 14.0 ohm |
+| bootstrapped, tt | -0.054 pp | -0.060 pp | 0.0062 pp | -97.46 dBc | -85.78 dBc | 11.69 dB | 67.5 dB | 66.1 dB | 0.728 | 23.5 to 23.6 ohm |
+| bootstrapped, ss_cold | -0.044 pp | -0.052 pp | 0.0080 pp | -95.52 dBc | -75.52 dBc | 20.00 dB | 68.9 dB | 67.2 dB | 0.746 | 22.4 to 22.6 ohm |
+| bootstrapped, ss_hot | -0.108 pp | -0.092 pp | 0.0158 pp | -78.20 dBc | -76.18 dBc | 2.02 dB | 65.1 dB | 59.0 dB | 0.758 | 37.7 to 38.0 ohm |
+| bootstrapped, ff_cold | -0.046 pp | -0.055 pp | 0.0088 pp | -108.94 dBc | -91.03 dBc | 17.91 dB | 68.0 dB | 67.4 dB | 0.695 | 16.6 to 16.7 ohm |
+| bootstrapped, ff_hot | -0.108 pp | -0.113 pp | 0.0047 pp | -94.16 dBc | -87.18 dBc | 6.98 dB | 62.2 dB | 61.1 dB | 0.708 | 25.9 to 26.0 ohm |
 
-Sampling sets the THD wherever the input switch is weak. There the model's three terms, the
-switch's R_on(v) against the plate, the plate's capacitance beyond Cs (the flip switch and the
-input switch's far side, 0.2 to 0.8 pF over the range at ss_cold) charged through the source and
-R_on, and the switch's own capacitance on the pins (0.73 to 1.00 pF at ss_cold) charged through
-the 50 ohm source, put the model within 0.84 and 0.92 dB of the transistors at ss_cold and ss_hot.
-The transistors differ from the model elsewhere (harmonics of the THD row's records in run ci7):
+The gain error (our row model_gain_error in the transmission-gate mode) agrees within 0.016 pp in
+both modes. Where the input switch sets the THD, the transmission-gate mode at ss_cold and ss_hot,
+the model's three terms (the switch's R_on(v) against the plate, the plate's capacitance beyond Cs
+charged through the source and R_on, and the switch's own capacitance on the pins charged through
+the 50 ohm source) put the model within a dB of the transistors. Where the switch does not, the
+transistors keep a third harmonic of -76 to -91 dBc that the model lacks. The split of the
+bootstrapped mode's record at ss_cold (doc/review_runs.md) puts 92 % of it in the step from the
+plates to the charge on Cs at the p1a fall and 33 % in the hold, and two attempts at a model term
+for it moved nothing (doc/failures.md, "The model's THD in the bootstrapped mode"). The
+transmission-gate mode's gap at tt, ff_cold and ff_hot is likely the same term, with the second
+harmonic of the drawn core's asymmetry (review finding M4) at the fast corners. Both model_thd rows
+stand in signoff/pending.
 
-- At tt the transistors' third harmonic is -77.6 dBc against the model's -80.8 dBc. The record of
-  every node on the circuit before the common-mode loop's change put the difference in the sampled
-  charge, a term near -88 dBc at 133 deg that neither loading term explains.
-- At ff_cold and ff_hot the transistors' third harmonic (-90.3 and -88.6 dBc) lies 7 and 4 dB above
-  the model's, and a second harmonic of -92.6 dBc, which the schematic lacks, comes from the drawn
-  core's asymmetry: the held common mode bows over the swing and the halves' mismatch turns that
-  into a differential error. Neither was split by node on this circuit. A term for the bow in the
-  model met the THD row at four corners, but its linear part took the gain error past 0.05 pp at
-  ff_cold, so it is not carried (doc/failures.md, "The model's THD against the transistors").
-
-At four corners the transistors also hold 0.022 to 0.029 pp more gain error than the model. The
-settling tail that the settle bench shows at the end of the hold (0.005 to 0.015 %) is part of it.
-The model also does not carry the summing nodes' common mode, which moves by 10 to 19 mV over the
-staircase, through capacitances that differ between the halves. The model's offset (0.02 to
-0.43 mV, from the halves' capacitance mismatch of 0.55 to 0.72 %) is of the transistors' size
-(0.17 to 0.28 mV) but is no row. Its noise estimate (82 to 112 uV) runs 2 to 5 uV below the noise
-row's, since it takes the OTA's input-referred density from a .noise run of the open-loop gain
-point and carries it through a single-pole loop.
+The model's offset (0.19 to 0.37 mV, from the halves' capacitance mismatch of 0.11 to 0.16 %) is of
+the transistors' size (0.20 to 0.36 mV) but is no row. Its noise estimate (82 to 113 uV) runs 3 to
+5 uV below the noise row's, since it takes the OTA's input-referred density from a .noise run of
+the open-loop gain point and carries it through a single-pole loop.
 
 ## Planted faults
 
-The README lists the five planted faults and what caught each in run ci7. The bias fault also
+The README lists the six planted faults and what caught each in run ci10. The bias fault also
 moves the model's figures. On the circuit before the quick common-mode loop, whose mirror was 4 um
 doubled to 8 um, at tt the model bench gave, without and with it: gm 5.85 and 10.06 mS, largest
 output current 278 and 588 uA, A0 68.9 and 65.2 dB at vd = 0, settling time constant 1.96 and
 1.16 ns, the model's gain error -0.041 and -0.057 pp against the transistors' -0.074 and -0.103 pp,
 and SFDR 93.6 and 89.7 dBc (without: run ci1; with: `signoff sim signoff/kraal_hold.toml model
 --corner tt` on a copy of commit a7bb2aa with the model bench's files and bench entry of commit
-64dfe68 and the patch applied). The stretched-advance fault is caught at the slow corners only
-(2.25 mV at tt, 0.75 mV at ff_cold and 2.48 mV at ff_hot with it, run ci7). The lost advance,
-whose p1a falls with p1, is caught at every corner, most narrowly at ff_hot (6.26 mV against the
-row's 6 mV).
+64dfe68 and the patch applied). The stretched-advance fault is caught at the slow corners only.
+The lost advance, whose p1a falls with p1, is caught at tt, ss_cold, ss_hot and ff_cold, and at
+ff_hot it gives 2.59 mV against the row's 6 mV (run ci10; 6.26 mV in run ci7, with the switches
+inside the core's layout). The bootstrapped leaf's slip, every well device's body on the input, is
+caught by its own short bench at tt, ss_hot and ff_hot (5.9, 85.1 and 86.0 mV against 0.3 mV) and
+reads 0.03 mV at the cold corners, ss_cold and ff_cold.
 
 ## Bench lead-ins
 
@@ -354,6 +344,9 @@ were made by `make datasheet` on a clean clone of commit f54d9de, after `make la
 sh_core is the extracted core; each picture's bottom line names its run. The circuit of that commit
 is the one of run ci7, and the figures equal ci7's at the same corners. The THD sweep's parameters
 come from `make model-sweep` on a clean clone of commit 73a85b8, whose model is the one of run ci7.
+The input switches have since left the core's layout for a leaf of their own, which moved these
+figures a little (THD at ss_cold -59.06 against -58.92 dBc, t_settle_ns at ss_cold 16.08 against
+16.63 ns, run ci10); the curves were not redrawn, and they are of the transmission-gate mode.
 
 | Bench | Corner | Figures printed |
 |---|---|---|
@@ -436,8 +429,11 @@ At 9.0625 MHz and full scale the model gives -59.76 dBc at ss_cold and the trans
 ### Layout
 
 The drawn core sh_core, 300.4 by 389.6 um, with the two Cs arrays and the hold load on the right,
-and the input switches sh_input, 64.4 by 131.1 um. doc/layout.md describes the floorplans.
+and the two input leaves: sh_input, 64.4 by 131.1 um, and sh_input_boot, 65.7 by 154.8 um, with
+its two boost capacitors above the switches. doc/layout.md describes the floorplans.
 
 ![sh_core layout](sh_core_layout.png)
 
-![sh_input layout](sh_input_layout.png)
+| sh_input | sh_input_boot |
+|---|---|
+| ![sh_input layout](sh_input_layout.png) | ![sh_input_boot layout](sh_input_boot_layout.png) |

@@ -97,3 +97,33 @@ Before, the largest ratio was always the first pair, because the kick on vcmfb m
 balance point and each refresh put it back only in part. After, every pair keeps 0.36 to 0.45,
 near the capacitors' third, and the same charge gives a larger first error because less of it
 sits on sink gates.
+
+## Where the THD comes from, by step
+
+benches/thd_split.sp is the THD deck with the source, the input pins, the input plates and the
+summing nodes also read where p1a falls before each hold, and kraalhold/split.py takes the third
+harmonic of each record as a phasor against three times the fundamental's phase. The steps between
+the records add up as vectors to the held output's third harmonic, and each step's share is its
+projection on the held phasor (90 deg is a lag term, 180 deg compression). `make review` runs it in
+both modes at ss_cold, ss_hot and ff_cold on the drawn leaves.
+
+Bootstrapped mode, on commit b290e62 (the drawn leaves as in CI run ci10):
+
+| Step | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|
+| source loading (source to pins) | -93.5 dBc, -13 % | -106.3 dBc, 1 % | -110.0 dBc, 3 % |
+| input switch (pins to plates) | -99.1 dBc, -7 % | -111.1 dBc, 1 % | -114.6 dBc, 2 % |
+| bottom plate (plates to the charge on Cs at the p1a fall) | -76.5 dBc, 92 % | -81.9 dBc, 36 % | -96.7 dBc, 39 % |
+| hold (charge on Cs to the held output) | -84.9 dBc, 33 % | -78.9 dBc, 60 % | -97.4 dBc, 39 % |
+| held third harmonic | -75.8 dBc at 131 deg | -76.4 dBc at 150 deg | -94.4 dBc at 129 deg |
+| held THD | -75.52 dBc | -76.18 dBc | -91.03 dBc |
+
+With the switch flat, neither the switch nor the source's loading counts any more. What is left is
+the charge the summing nodes take at the p1a fall and the hold, the same in both modes, and the
+model has no term for the first. At ff_cold the third harmonic is no longer the largest, and part
+of the floor is the trapezoidal ringing on the clock pins (doc/failures.md).
+
+Transmission-gate mode at ss_cold, on commit 14156b9 (the drawn core and sh_input): the source
+loading is -68.7 dBc with 33 % of the held third harmonic and the input switch -62.7 dBc with 67 %,
+and the held third harmonic is -59.19 dBc at 90 deg, a lag term, as the split on the older core
+found.
