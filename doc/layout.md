@@ -180,10 +180,11 @@ from one extraction to the next, and ngspice's results moved with it in the four
 same layout), so kraalhold/fingers.py sorts them by their node pair and numbers them in that order.
 
 Note that a merged device's junction areas are those of the one finger that Magic writes, times the
-finger count, so they depend on which finger that is. In sh_input the two PMOS have the same
-geometry, but the n side's comes out with ad 127.6 um2 on inn and the p side's with 63.8 um2 on
-inp (Magic's unmerged extraction gives 139.2 um2 of drain and source area on each side). The extra
-area is on the input pin, whose well follows it while the switch is on.
+finger count, so they depend on which finger that is. In the extraction of commit 474abf2 both
+440 um PMOS of sh_input come out with ad = as = 63.8 um2, where the schematic gives 127.6 um2
+(0.29 um times the width) and Magic's unmerged extraction about 139.2 um2 of drain and source area
+on each side. Which of these the merged netlist should carry was not settled (signoff/pending,
+extraction_junctions).
 
 ## Sign-off
 
