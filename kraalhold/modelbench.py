@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kraalhold import model, thd
-from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, signoff_environment, without_includes
 
 SOURCE_OHM = 50
 BIAS_A = 20e-6
@@ -351,8 +351,6 @@ def clocked_resistance(text, count):
     return rows
 
 
-
-
 def capacitance_tables(text, count):
     """Input-pin and plate capacitance of one side at each level of the switch deck's 'cap' lines."""
     rows = []
@@ -617,13 +615,12 @@ def block_parameters(folder, header, netlist, nextstage, vdd, temp, common_modes
                   + SHORT_CONTROL.format(probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                   ["c_sum_p_f", "c_sum_n_f", "cs_p_f", "cs_n_f", "c_out_sum_p_f", "c_out_sum_n_f",
                    "c_load_p_f", "c_load_n_f"]),
-        "switches": (SWITCHES.format(vic=vic, input=input_cell) + SWITCH_CONTROL.format(
+        "switches": (clocked_switch_deck(vic, vdd, input_cell) if clocked else
+                     SWITCHES.format(vic=vic, input=input_cell) + SWITCH_CONTROL.format(
                          switch_low=round(vic - SWITCH_SPAN_V, 3), switch_high=round(vic + SWITCH_SPAN_V, 3),
                          cap_points=CAP_POINTS, cap_step=CAP_STEP_V, probe=PROBE_HZ, omega=2 * math.pi * PROBE_HZ),
                      ["r_bottom_ohm", "switch_done"]),
     }
-    if clocked:
-        decks["switches"] = (clocked_switch_deck(vic, vdd, input_cell), ["r_bottom_ohm", "switch_done"])
     values = {}
     logs = {}
     for name, (body, expected) in decks.items():
@@ -778,15 +775,13 @@ def main(argv=None):
                         help="sweep the input switch in a clocked transient, for a leaf that conducts only after its own precharge")
     arguments = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("missing environment: " + " ".join(missing))
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        environment = signoff_environment(
+            ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
+        folder = environment["SIGNOFF_DIR"]
+        header = environment["SIGNOFF_HEADER"]
+        netlist = environment["SIGNOFF_NETLIST"]
+        vdd = float(environment["SIGNOFF_VDD"])
+        temp = float(environment["SIGNOFF_TEMP"])
         nextstage = without_includes(arguments.nextstage)
 
         first = lead_periods(os.environ, FIRST_READ_RISE)

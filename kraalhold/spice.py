@@ -1,5 +1,6 @@
 """Running an ngspice deck in a run folder, and reading the tables that it writes."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -28,6 +29,14 @@ def lead_periods(environment, default):
     if value is None or value != int(value) or value < 4:
         raise SpiceError(f"SIGNOFF_LEAD must be a whole number of periods from 4 up, not {text}")
     return int(value)
+
+
+def signoff_environment(names):
+    """The values of the environment variables that signoff sets for a command bench, each required."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("missing environment: " + " ".join(missing))
+    return {name: os.environ[name] for name in names}
 
 
 def without_includes(path):

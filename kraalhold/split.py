@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from kraalhold import thd
+from kraalhold.modelbench import BenchError, indexed_lines
 
 SAMPLES = 64
 CYCLES = 29
@@ -27,19 +28,8 @@ class SplitError(ValueError):
 
 
 def split_rows(text, samples=SAMPLES):
-    rows = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "split":
-            if len(fields) != 11:
-                raise SplitError(f"garbled split line: {line.strip()!r}")
-            try:
-                rows[int(float(fields[1]))] = [float(field) for field in fields[2:]]
-            except ValueError:
-                raise SplitError(f"garbled split line: {line.strip()!r}") from None
-    if sorted(rows) != list(range(samples)):
-        raise SplitError(f"the deck printed split lines for {len(rows)} of {samples} samples")
-    return np.array([rows[index] for index in range(samples)])
+    """Held value, then source, pins, plates and summing nodes of both sides, one row a sample."""
+    return indexed_lines(text, "split", samples, 9)
 
 
 def records(rows):
@@ -93,7 +83,7 @@ def main(argv=None):
         else:
             raise SplitError("no log named and no SIGNOFF_DIR")
         lines = figures(split_rows(path.read_text(errors="replace")))
-    except (OSError, SplitError, thd.RecordError) as error:
+    except (OSError, BenchError, SplitError, thd.RecordError) as error:
         print(f"kraalhold.split: error: {error}", file=sys.stderr)
         return 1
     for name, value in lines.items():

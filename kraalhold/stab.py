@@ -17,7 +17,7 @@ import numpy as np
 
 from kraalhold.netlist import logical_lines, split_parameters
 from kraalhold.loopgain import LoopError, middlebrook, phase_margin_deg
-from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, signoff_environment, without_includes
 
 OP_TOLERANCE = 10e-3
 
@@ -369,15 +369,12 @@ def main(argv=None):
     parser.add_argument("--nextstage", default="benches/nextstage.spice")
     args = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise StabError("missing environment: " + " ".join(missing))
+        environment = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
         figures = run(
-            os.environ["SIGNOFF_DIR"],
-            os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"],
-            float(os.environ["SIGNOFF_VDD"]),
+            environment["SIGNOFF_DIR"],
+            environment["SIGNOFF_HEADER"],
+            environment["SIGNOFF_NETLIST"],
+            float(environment["SIGNOFF_VDD"]),
             Path(args.nextstage).resolve(),
             lead_periods(os.environ, LEAD_RISE),
         )

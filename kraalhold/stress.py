@@ -1,7 +1,6 @@
 """Largest voltage across any two terminals of every device of one leaf, over a full-scale record."""
 
 import argparse
-import os
 import sys
 from itertools import combinations
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 from kraalhold import modelbench
 from kraalhold.netlist import logical_lines, split_parameters
-from kraalhold.spice import SpiceError, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, read_columns, run_deck, signoff_environment, without_includes
 
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -115,13 +114,10 @@ def main(argv=None):
     parser.add_argument("--nextstage", default="benches/nextstage.spice")
     arguments = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise StressError("missing environment: " + " ".join(missing))
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        environment = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+        folder = Path(environment["SIGNOFF_DIR"])
+        netlist = environment["SIGNOFF_NETLIST"]
+        vdd = float(environment["SIGNOFF_VDD"])
         first = modelbench.FIRST_READ_RISE
 
         found = devices(Path(netlist).read_text(), arguments.input,
@@ -129,7 +125,7 @@ def main(argv=None):
         nets = sorted({node_name(net) for _, terminals in found for net in terminals} - {"0"})
         half = vdd / 2
         deck = modelbench.WHOLE_CIRCUIT.format(
-            title=f"terminal voltages of {arguments.input}", header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
+            title=f"terminal voltages of {arguments.input}", header=environment["SIGNOFF_HEADER"], netlist=netlist,
             input=arguments.input, nextstage=without_includes(arguments.nextstage), vdd=vdd, half=half,
             bias=modelbench.BIAS_A, source=modelbench.SOURCE_OHM, clock=modelbench.CLOCK.format(vdd=vdd),
             drive_p=f"sin({half} 0.3 9.0625meg 0 0 {modelbench.record_phase_deg(first)})",

@@ -1,6 +1,6 @@
 import pytest
 
-from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, without_includes
+from kraalhold.spice import SpiceError, lead_periods, read_columns, run_deck, signoff_environment, without_includes
 
 
 def test_deck_that_runs_gives_its_log(tmp_path):
@@ -48,3 +48,11 @@ def test_lead_periods_follows_signoff_and_refuses_what_is_no_whole_period():
     for text in ("2", "3", "14.5", "16.5", "abc", ""):
         with pytest.raises(SpiceError, match="whole number"):
             lead_periods({"SIGNOFF_LEAD": text}, 14)
+
+
+def test_signoff_environment_names_what_is_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert signoff_environment(("SIGNOFF_DIR",)) == {"SIGNOFF_DIR": "/tmp/run"}
+    with pytest.raises(SpiceError, match="SIGNOFF_VDD"):
+        signoff_environment(("SIGNOFF_DIR", "SIGNOFF_VDD"))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kraalhold import split
+from kraalhold.modelbench import BenchError
 
 
 def record(hd3_db, hd3_deg, samples=64, cycles=29):
@@ -41,5 +42,5 @@ def test_steps_add_up_to_the_held_harmonic():
 
 def test_a_missing_sample_is_an_error():
     text = log(held=record(-80, 0))
-    with pytest.raises(split.SplitError):
+    with pytest.raises(BenchError, match="expected 0 to 63"):
         split.split_rows("\n".join(text.splitlines()[:-1]))
