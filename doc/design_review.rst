@@ -12,7 +12,8 @@ plan's steps beyond the specification (the bootstrapped mode, the MDAC stage, th
 again), by a reviewer who had the specification, the plan and the netlists as built. M3 and M4 were
 measured on the built design and entered in the plan's review. B1 to B8 came from building the
 input leaves and the bootstrapped mode, which the plan's section beyond the specification and its
-review (P2, P4) had laid out, so no new architecture review was held for them. Each row names the test or run that
+review (P2, P4) had laid out, so no new architecture review was held for them. D1 came from
+measurements of the built design against the documents' claims. Each row names the test or run that
 covers it. A run named "schematic, tt" was made with ``signoff sim`` on the schematic at that
 corner only; the whole set of corners is covered by ``signoff run`` in CI.
 
@@ -439,3 +440,9 @@ corner only; the whole set of corners is covered by ``signoff run`` in CI.
      - The stress bench integrates with gear. The THD record keeps the default, as in the
        transmission-gate mode, so the fast corners' THD of this mode reads several dB high.
      - doc/failures.md, "False third harmonic from trapezoidal ringing on the clock pins"
+   * - D1
+     - Documents gave same-sign settling for every hold, a complete output short, and the noise
+       across Cs as the whole sampled noise.
+     - misleads users, no row missed
+     - Claims narrowed, noise a low estimate.
+     - no bench (settle holds are same-sign)

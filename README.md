@@ -52,12 +52,12 @@ sh_clkgen, sh_bias and sh_vcm are their schematics.
 | function_tt, held-value error over a full-scale staircase, tt | at most 6 mV | 0.668 mV | judged by function | met |
 | function, the same at every corner | at most 6 mV | 1.069 mV, ff_hot | 1.052 mV, ff_hot | met in both |
 | thd, 9.0625 MHz full scale, 64 held samples | at most -56 dBc (ours in the bootstrapped mode: at most -66 dBc) | -59.06 dBc, ss_cold (tt -77.88) | -75.52 dBc, ss_cold (tt -85.78) | met in both |
-| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0114 %, ss_hot | shared core, judged in the TG mode | met |
+| settling, hold-phase error at the end of the half-period | at most 0.1 % | 0.0114 %, ss_hot, after a same-sign sample | shared core, judged in the TG mode | met |
 | phase_margin, hold-phase differential loop | at least 60 deg | 81.0 deg, ff_cold | shared core | met |
 | cm_phase_margin, worst of sampling and hold | at least 45 deg | 79.3 deg, ss_cold | shared core | met |
 | offset, sigma of 30 fixed-seed mismatch samples, every corner | at most 4 mV | 1.44 mV, ff_cold | shared core | met |
 | power, bias reference included, tt | at most 4 mW | 3.56 mW | 3.52 mW | met in both |
-| noise, differential output rms, an estimate | at most 150 uV | 117.2 uV, ff_hot (tt 97.6) | shared core | met |
+| noise, differential output rms, a low estimate | at most 150 uV | 117.2 uV, ff_hot (tt 97.6) | shared core | met |
 | startup, supply ramp to the first good held sample | at most 5 us | 0.275 us, ss_cold and ss_hot | 0.275 us, ss_cold and ss_hot | met in both |
 | model_gain_error, model against transistors | at most 0.05 pp | 0.0158 pp, ss_hot | printed, not a row (at most 0.0158 pp) | met |
 | sfdr_model (stretch), on the model | at least 66 dBc | 59.98 dBc, ss_cold | 78.24 dBc, ss_hot | **missed** in the TG mode; gates nothing |
@@ -81,7 +81,9 @@ every corner in the transmission-gate mode, which is the mode that the specifica
 Only SIGNOFF PASS is signed off. signoff words every row of a models configuration "met on the
 schematic" although the decks hold the project's extractions (signoff/pending, tool_source_label).
 The noise figure is an estimate from .noise of both phases, because ngspice has no periodic noise
-analysis.
+analysis. Its sampled term is the noise across Cs in the sampling phase. That leaves out the charge
+on the summing nodes' parasitic capacitance, which the held value also carries, so the term is
+smaller than 2kT/(beta Cs) by beta^2 in power and the noise figures are low estimates.
 
 The model and the transistors differ on THD as follows (ci10; the transistors' figure is the model
 bench's own 64-sample record, with the thd row's stimulus and reads):
@@ -171,7 +173,7 @@ judges every row at every corner and ends with one line. Only `SIGNOFF PASS` is 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | in | differential input, common mode vdd/2, 0.6 Vpp per side |
-| outp, outn | out | held output while clk is low, shorted while clk is high |
+| outp, outn | out | held output while clk is low. While clk is high a small switch pulls them together, and at the slow corners part of the held difference remains when clk falls |
 | clk | in | 20 MHz, high samples, low holds |
 | ibias | in | 20 uA sourced into the pin |
 | p2o, p2ob | out | the hold phase and its complement, for the next stage |

@@ -9,10 +9,11 @@ specification's. The numbers below are our budgets, which keep margin under thos
 
 Each half has one sampling capacitor Cs. While clk is high the circuit samples (phase p1). The
 signal plate of Cs (ap, an) follows the input through the input switch, the summing-node plate
-(xp, xn) is held at vcmx through the bottom-plate switch, and the OTA outputs are shorted together
-so that the common-mode feedback parks them at vcmo. The bottom-plate switches open first, on the
-falling edge of the advanced phase p1a, and that edge is the sampling instant. The input switches
-open later, when p1 falls, and the charge they inject finds no path onto the isolated summing node.
+(xp, xn) is held at vcmx through the bottom-plate switch, and a small switch pulls the OTA outputs
+together so that the common-mode feedback parks them at vcmo. The bottom-plate switches open
+first, on the falling edge of the advanced phase p1a, and that edge is the sampling instant. The
+input switches open later, when p1 falls, and the charge they inject finds no path onto the
+isolated summing node.
 
 While clk is low the circuit holds (phase p2). The signal plate flips onto the output of its own
 half, the summing node becomes the OTA's virtual ground, and the held charge gives
@@ -22,8 +23,8 @@ feeds back, so capacitor mismatch between the halves does not set the gain.
 The next stage samples our output at the end of p2. We bring out buffered copies of p2 and of an
 advanced phase p2a that falls before p2, each with its complement (p2o, p2ob, p2ao, p2aob). The next
 stage closes its sampling switch on p2ao and opens it on the falling edge of p2ao, so it has
-captured the output before p1 shorts outp to outn. p2a rises after p2. The next stage's reset and
-any other action must wait for p2o to fall.
+captured the output before p1 pulls outp and outn together. p2a rises after p2. The next stage's
+reset and any other action must wait for p2o to fall.
 
 ```
              clk ──► sh_clkgen ──► p1a,p1ab  p1,p1b  p2,p2b ──► switches
@@ -63,7 +64,7 @@ have one top file each, and they differ only in the input leaf.
 | Pin | Direction | Meaning |
 |---|---|---|
 | inp, inn | in | differential input, common mode vdd/2, 0.6 Vpp per side |
-| outp, outn | out | held output during p2, shorted during p1 |
+| outp, outn | out | held output during p2. During p1 a small switch pulls them together, and at the slow corners part of the held difference remains when p1 ends |
 | clk | in | 20 MHz, high samples, low holds |
 | ibias | in | 20 uA sourced into the pin |
 | p2o, p2ob | out | hold phase and complement, high while the output settles and is valid |
@@ -140,9 +141,11 @@ which the model has no term. doc/failures.md and signoff/pending give both.
 
 The bottom-plate switches sit near vcmx, where a standard TG is driven hard. vcmx is 3/17 of vdd
 (0.32 V at 1.8 V) rather than 0.4 V, because the PMOS pair's tail leaves saturation at ss_cold with
-the higher level. The output short is a minimum lvt TG. The CMFB switches are lvt TGs of 4/16 um
-with their bodies on the rails (tgate_lr), because the outputs, vcmo, vcmfb and vbcm all sit near
-mid-rail, where a standard gate at ss_cold and 1.62 V did not finish the refresh within its phase.
+the higher level. The output short is a minimum lvt TG. At the slow corners it does not finish
+within p1, so part of the held difference is still on the outputs when the next hold starts. The
+CMFB switches are lvt TGs of 4/16 um with their bodies on the rails (tgate_lr), because the
+outputs, vcmo, vcmfb and vbcm all sit near mid-rail, where a standard gate at ss_cold and 1.62 V
+did not finish the refresh within its phase.
 
 The common-mode feedback senses each output with Cc (0.25 pF) onto vcmfb, the gate of the CMFB
 half of the OTA's NMOS sinks. A refresh capacitor Cr (0.49 pF) per side is charged to vcmo - vbcm
@@ -216,11 +219,11 @@ hundred picoseconds later, and the charge it kicks back onto the outputs belongs
 |---|---|---|
 | func | err_max_mv | full-scale staircase of DC levels, held value against input |
 | thd | thd_dbc | 9.0625 MHz, 1.2 Vpp, 64 held samples, post script FFT |
-| settle | err_pct | steps to +FS and -FS, error at the end of p2 against a stretched hold |
+| settle | err_pct | steps to +FS and -FS, each after samples of the same sign, error at the end of p2 against a stretched hold |
 | stab | pm_deg, cm_pm_deg | loop gain of the hold configuration and of the CM loop, after a transient |
 | offset | vos_mv | zero input, held output over gain, 30 mismatch samples at tt |
 | power | p_mw | supply current over whole periods, bias reference included |
-| noise | vn_uv | .noise in hold plus sampled kT/C from .noise of the sampling configuration |
+| noise | vn_uv | .noise in hold plus the noise across Cs from .noise of the sampling configuration, a low estimate |
 | startup | t_start_us | 1 us supply ramp from 0 V, clock running |
 
 An AC or .noise run of a switched-capacitor circuit has no DC path through its capacitors. The stab
@@ -228,6 +231,11 @@ and noise benches therefore run a short transient first, read the voltage across
 that has no DC path, and hold it there for the operating point with a noiseless 100 Mohm resistor in
 series with a DC source. The deck prints no figure unless its operating-point outputs are within
 10 mV of the transient's.
+
+The noise bench's sampled term is the noise across Cs in the sampling phase. In the hold the OTA
+returns the summing node to its level, so the charge that the node's parasitic Cp held when p1a
+opened moves onto Cs as well, and the held value carries it. The bench leaves that charge out, so
+its sampled term is smaller than 2kT/(beta Cs) by beta^2 in power and vn_uv is a low estimate.
 
 A hold-phase case with the input stepping full scale during p2 (at ff_hot) checks that the held
 value ignores the input while the switch is off.

@@ -44,7 +44,7 @@ The pins are those of the kraal_hold subcircuit in ip/kraal_hold.spice.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 | inp, inn | in | differential input, common mode vdd/2, 0.6 Vpp per side |
-| outp, outn | out | held output while clk is low, shorted together while clk is high |
+| outp, outn | out | held output while clk is low. While clk is high a small switch pulls them together, and at the slow corners part of the held difference remains when clk falls |
 | clk | in | 20 MHz, 50 % duty, high samples and low holds |
 | ibias | in | 20 uA sourced into the pin |
 | p2o, p2ob | out | buffered hold phase and its complement, for the next stage |
@@ -114,13 +114,22 @@ marked as the project's. The README has both modes side by side.
 | function_drawn (ours, sh_core alone) | mV | 0.6766 | 0.5669 | 0.8069 | 0.7212 | 1.091 |
 
 The figures that the settle bench prints beside its row, run ci10: t_settle_ns 13.11, 16.08,
-18.05, 11.65 and 14.93 at tt, ss_cold, ss_hot, ff_cold and ff_hot. Our own settling budget, 0.1 %
-within 15 ns of the hold's start at ss_cold and ss_hot, stays missed, and our own power budget of
-3.3 mW at tt (3.56 mW); both stand in signoff/pending. The specification's settling row is met
-with a wide margin, because the half-period is 25 ns. With the input switches out of the core's
-layout its wiring fell from 7.1 to 5.4 pF, which took about 0.5 ns off t_settle at the slow
-corners, and the held value's change in the hold_isolation row from 0.046 to 0.0006 mV (run ci7
+18.05, 11.65 and 14.93 at tt, ss_cold, ss_hot, ff_cold and ff_hot. The settle bench steps to each
+full-scale hold after a held sample of the same sign. After a full-scale sample of the opposite
+sign, as with a near-Nyquist input, the hold starts further from its final value and ends with a
+larger error and a later t_settle than these figures, and the settle bench does not measure that
+case. Our own settling budget, 0.1 % within 15 ns of the hold's start at ss_cold and ss_hot, stays
+missed, and our own power budget of 3.3 mW at tt (3.56 mW); both stand in signoff/pending. For the
+same-sign holds that the bench measures, the specification's settling row is met with a wide
+margin, because the half-period is 25 ns. With the input switches out of the core's layout its
+wiring fell from 7.1 to 5.4 pF, which took about 0.5 ns off t_settle at the slow corners, and the held value's change in the hold_isolation row from 0.046 to 0.0006 mV (run ci7
 against ci10).
+
+The noise row is the hold phase's output noise from .noise plus a sampled term, the noise across
+Cs from .noise of the sampling configuration (vn_sampled_uv). The sampled term leaves out the
+charge on the summing nodes' parasitic capacitance, which the held value also carries, so it is
+smaller than the 2kT/(beta Cs) of the architecture by beta^2 in power, and the noise figures are
+low estimates.
 
 ### Bootstrapped mode
 
@@ -372,13 +381,15 @@ ss_cold is the worst THD corner, where the input switches have the least drive.
 
 ### Hold-phase step response
 
-Every hold starts from an output that the short has pulled close to zero, so it is nearly a
-full-scale step. The picture shows the +FS hold of the settling bench from 10 ns before clk falls,
-and the error against the value that the output reaches in a stretched hold. Time counts from
-where clk crosses vdd/2, as in the bench's t_settle_ns. ff_hot has the largest error at the end of
-the half-period in run ci3, and ss_hot in run ci7 (0.0154 against 0.0147 %). ss_cold is one of the
-corners of our own 15 ns budget for the 0.1 % band. ss_hot, not drawn here, enters the band latest
-(18.53 ns in run ci7).
+The output short does not finish while clk is high at the slow corners. There it leaves part of
+the previous held value on the outputs when clk falls, so a hold after a same-sign sample is a
+smaller step than full scale and one after an opposite-sign sample a larger one. The picture shows
+the +FS hold of the settling bench, which follows +FS samples, from 10 ns before clk falls, and
+the error against the value that the output reaches in a stretched hold. Time counts from where
+clk crosses vdd/2, as in the bench's t_settle_ns. Of the bench's same-sign holds, ff_hot has the
+largest error at the end of the half-period in run ci3, and ss_hot in run ci7 (0.0154 against
+0.0147 %). ss_cold is one of the corners of our own 15 ns budget for the 0.1 % band. ss_hot, not
+drawn here, enters the band latest (18.53 ns in run ci7).
 
 ![Hold-phase step response](datasheet/settle_step.png)
 
@@ -393,9 +404,9 @@ injection.
 ### Output noise density
 
 The differential output noise density of the hold phase at ff_hot, the corner with the most noise.
-The noise row adds the sampled kT/C to its integral. The 101.5 uV in the title is the trapezoid
-sum over the plotted points, and the bench's own integral for the same run is 101.37 uV. Below
-100 kHz the density lies 4 to 5 dB above that of the circuit before the common-mode loop's change
+The noise row adds the sampled term, a low estimate (see Results), to its integral. The 101.5 uV
+in the title is the trapezoid sum over the plotted points, and the bench's own integral for the
+same run is 101.37 uV. Below 100 kHz the density lies 4 to 5 dB above that of the circuit before the common-mode loop's change
 (commit 64dfe68), where the sinks' share of the hold noise rose (doc/review_runs.md).
 
 ![Output noise density at ff_hot](datasheet/noise_density.png)
