@@ -122,8 +122,8 @@ case. Our own settling budget, 0.1 % within 15 ns of the hold's start at ss_cold
 missed, and our own power budget of 3.3 mW at tt (3.56 mW); both stand in signoff/pending. For the
 same-sign holds that the bench measures, the specification's settling row is met with a wide
 margin, because the half-period is 25 ns. With the input switches out of the core's layout its
-wiring fell from 7.1 to 5.4 pF, which took about 0.5 ns off t_settle at the slow corners, and the held value's change in the hold_isolation row from 0.046 to 0.0006 mV (run ci7
-against ci10).
+wiring fell from 7.1 to 5.4 pF, which took about 0.5 ns off t_settle at the slow corners, and
+the held value's change in the hold_isolation row from 0.046 to 0.0006 mV (run ci7 against ci10).
 
 The noise row is the hold phase's output noise from .noise plus a sampled term, the noise across
 Cs from .noise of the sampling configuration (vn_sampled_uv). The sampled term leaves out the
@@ -406,8 +406,9 @@ injection.
 The differential output noise density of the hold phase at ff_hot, the corner with the most noise.
 The noise row adds the sampled term, a low estimate (see Results), to its integral. The 101.5 uV
 in the title is the trapezoid sum over the plotted points, and the bench's own integral for the
-same run is 101.37 uV. Below 100 kHz the density lies 4 to 5 dB above that of the circuit before the common-mode loop's change
-(commit 64dfe68), where the sinks' share of the hold noise rose (doc/review_runs.md).
+same run is 101.37 uV. Below 100 kHz the density lies 4 to 5 dB above that of the circuit before
+the common-mode loop's change (commit 64dfe68), where the sinks' share of the hold noise rose
+(doc/review_runs.md).
 
 ![Output noise density at ff_hot](datasheet/noise_density.png)
 
